@@ -1,0 +1,27 @@
+BURL noise: output noise 10 Hz to 100 kHz with the filter in (.noise estimate)
+* Enabled, bypass open. ngspice has no periodic noise analysis; this is the
+* small-signal noise of the settled macro at its operating point, from a
+* transient start (optran); the run checks that the core is alive there
+* (review R4). No KLU here.
+.include spice/burl.spice
+vdd vdd 0 dc {vdd} ac 1
+vddl vddl 0 {vddl}
+ven en_core 0 {vddl}
+vbyp byp 0 0
+xdut vdd vddl 0 en_core byp vref burl
+cload vref 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+* the operating point from a 6 ms transient at full supply (ngspice's optran),
+* as from a power-up, since Newton from a guess does not converge here
+optran 0 0 0 10u 6m 0
+op
+let vref_raw = v(xdut.vref_raw)
+let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+wrdata noise_op.dat vref_raw ib5
+noise v(vref) vdd dec 20 10 100k
+setplot noise2
+wrdata noise.dat onoise_total
+.endc
+.end

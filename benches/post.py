@@ -1,0 +1,472 @@
+#!/usr/bin/env python3
+"""Figures of the BURL benches, from the tables that each deck writes.
+
+Each deck simulates and writes its waveforms with ngspice's wrdata into its
+run folder ($SIGNOFF_DIR); this script reads them and prints the bench's
+figures as 'name = number' lines. It is product code: every bench judges
+from its own run that the core is alive (VREF_RAW in 0.85 to 1.15 V and the
+MN5 branch in 10 to 60 nA, review R4) and prints no figure otherwise, and the
+start-up and wake figures hold the window, drift and never-started checks of
+review R5. Anything it cannot read, or a run that fails a check, makes it
+print the reason and exit 1, so the run gives no figure. The one exception
+is the ramp benches' start-up time: a macro that never starts and settles
+gets the run's length after the ramp as its start-up time, a lower bound
+that fails the row (a start-up that never happens must fail, review R5).
+
+Usage: python3 benches/post.py BENCH [RUN_FOLDER]
+"""
+import cmath
+import math
+import os
+import sys
+
+ALIVE_VREF = (0.85, 1.15)      # V, VREF_RAW of a live core
+ALIVE_IB = (10e-9, 60e-9)      # A, MN5 branch of a live core
+WINDOW = 0.5e-3                # s, settled value: mean over the run's last 0.5 ms
+DRIFT_MAX = 0.0005             # share, VREF may move at most 0.05 % over that window
+CLOCK_PERIOD = 1.0 / 32768.0   # s, the sleep clock
+
+
+class BenchError(Exception):
+    """A run that gives no figure: unreadable data or a failed check."""
+
+
+# ---- reading ----------------------------------------------------------------
+
+def read_table(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames).
+
+    Complex columns come as two equal names: the second gets '.imag'.
+    Returns {name: [floats]}; raises BenchError on a missing, empty, ragged
+    or non-numeric file."""
+    if not os.path.isfile(path):
+        raise BenchError("missing data file %s" % path)
+    with open(path) as fh:
+        lines = [ln.split() for ln in fh if ln.strip()]
+    if len(lines) < 2:
+        raise BenchError("no data rows in %s" % path)
+    names = []
+    for name in lines[0]:
+        names.append(name + ".imag" if name in names else name)
+    cols = {n: [] for n in names}
+    for k, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise BenchError("%s line %d has %d fields, header %d"
+                             % (path, k, len(row), len(names)))
+        for n, field in zip(names, row):
+            try:
+                x = float(field)
+            except ValueError:
+                raise BenchError("%s line %d: %r is not a number" % (path, k, field))
+            if math.isnan(x) or math.isinf(x):
+                raise BenchError("%s line %d: %r is not finite" % (path, k, field))
+            cols[n].append(x)
+    return cols
+
+
+def column(cols, name):
+    if name not in cols:
+        raise BenchError("column %s missing (have %s)" % (name, ", ".join(cols)))
+    return cols[name]
+
+
+# ---- waveform measures --------------------------------------------------------
+
+def _check_window(t, t0, t1):
+    if not t or t1 <= t0 or t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise BenchError("window %.6g..%.6g s lies outside the run %.6g..%.6g s"
+                         % (t0, t1, t[0] if t else 0, t[-1] if t else 0))
+
+
+def value_at(t, v, tx):
+    """Linear interpolation of v at time tx."""
+    if not t or tx < t[0] - 1e-15 or tx > t[-1] + 1e-15:
+        raise BenchError("time %.6g s lies outside the run" % tx)
+    if tx <= t[0]:
+        return v[0]
+    for k in range(1, len(t)):
+        if t[k] >= tx:
+            dt = t[k] - t[k - 1]
+            if dt <= 0:
+                return v[k]
+            return v[k - 1] + (v[k] - v[k - 1]) * (tx - t[k - 1]) / dt
+    raise BenchError("time %.6g s lies after the run" % tx)
+
+
+def _clip(t, v, t0, t1):
+    """Points of (t, v) inside [t0, t1], with interpolated end points."""
+    _check_window(t, t0, t1)
+    ts, vs = [t0], [value_at(t, v, t0)]
+    for tk, vk in zip(t, v):
+        if t0 < tk < t1:
+            ts.append(tk)
+            vs.append(vk)
+    ts.append(t1)
+    vs.append(value_at(t, v, t1))
+    return ts, vs
+
+
+def mean_window(t, v, t0, t1):
+    """Time-weighted (trapezoidal) mean of v over [t0, t1]."""
+    ts, vs = _clip(t, v, t0, t1)
+    area = sum((ts[k] - ts[k - 1]) * (vs[k] + vs[k - 1]) / 2 for k in range(1, len(ts)))
+    return area / (t1 - t0)
+
+
+def span_window(t, v, t0, t1):
+    """Peak-to-peak of v over [t0, t1]."""
+    _, vs = _clip(t, v, t0, t1)
+    return max(vs) - min(vs)
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level in the given direction (interpolated)."""
+    out = []
+    for k in range(1, len(t)):
+        a, b = v[k - 1] - level, v[k] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(t[k - 1] + (t[k] - t[k - 1]) * (a / (a - b)))
+    return out
+
+
+def count_firings(sua, vdd, vdd_min=0.8):
+    """How often the start-up fired: SUA is high while it pulls, at the level
+    of VDD, which may still be ramping. Only points with VDD at least vdd_min
+    count; SUA already high at the first of them is one firing, and every
+    later rise of SUA through VDD/2 is one more."""
+    s = [a - 0.5 * b for a, b in zip(sua, vdd) if b >= vdd_min]
+    if not s:
+        raise BenchError("VDD never reaches %.2f V" % vdd_min)
+    fires = 1 if s[0] > 0 else 0
+    for a, b in zip(s, s[1:]):
+        if a <= 0 < b:
+            fires += 1
+    return fires
+
+
+def settle_time(t, v, final, tol, after):
+    """First time after 'after' from which v stays within tol*|final| of final.
+
+    Raises if v is still outside the band at the end of the run."""
+    band = tol * abs(final)
+    last_out = None
+    for tk, vk in zip(t, v):
+        if tk >= after and abs(vk - final) > band:
+            last_out = tk
+    if last_out is None:
+        return after
+    if last_out >= t[-1]:
+        raise BenchError("never settles within %.3g %% of %.6g V" % (tol * 100, final))
+    # the first sample after the last excursion
+    for tk in t:
+        if tk > last_out:
+            return tk
+    raise BenchError("never settles")
+
+
+def settled(t, v, label="VREF"):
+    """Settled value over the run's last 0.5 ms, with the window and drift
+    checks of review R5. Returns the mean."""
+    t1 = t[-1]
+    t0 = t1 - WINDOW
+    final = mean_window(t, v, t0, t1)
+    if not ALIVE_VREF[0] <= final <= ALIVE_VREF[1]:
+        raise BenchError("%s settles at %.4f V, outside %.2f..%.2f V"
+                         % (label, final, ALIVE_VREF[0], ALIVE_VREF[1]))
+    drift = span_window(t, v, t0, t1) / abs(final)
+    if drift > DRIFT_MAX:
+        raise BenchError("%s still moves %.4f %% over the last 0.5 ms (at most %.2f %%)"
+                         % (label, drift * 100, DRIFT_MAX * 100))
+    return final
+
+
+def check_alive(vref_raw, ib):
+    """Review R4: a figure only from a live core."""
+    if not ALIVE_VREF[0] <= vref_raw <= ALIVE_VREF[1]:
+        raise BenchError("core dead: VREF_RAW %.4f V outside %.2f..%.2f V"
+                         % (vref_raw, ALIVE_VREF[0], ALIVE_VREF[1]))
+    if not ALIVE_IB[0] <= ib <= ALIVE_IB[1]:
+        raise BenchError("core dead: MN5 branch %.3g nA outside %.0f..%.0f nA"
+                         % (ib * 1e9, ALIVE_IB[0] * 1e9, ALIVE_IB[1] * 1e9))
+
+
+def alive_window(cols, t1=None):
+    """Aliveness from a transient: means of columns vref_raw and ib5 over the
+    0.5 ms that end at t1 (default: the run's end)."""
+    t = column(cols, "time")
+    t1 = t[-1] if t1 is None else t1
+    vr = mean_window(t, column(cols, "vref_raw"), t1 - WINDOW, t1)
+    ib = mean_window(t, [abs(x) for x in column(cols, "ib5")], t1 - WINDOW, t1)
+    check_alive(vr, ib)
+    return vr, ib
+
+
+def alive_op(cols):
+    """Aliveness from an operating point table (one row)."""
+    check_alive(column(cols, "vref_raw")[0], abs(column(cols, "ib5")[0]))
+
+
+def box_tc_ppm(temps, values):
+    """Box-method temperature coefficient: (max - min) / (mean x span of T)."""
+    if len(temps) != len(values) or len(temps) < 2:
+        raise BenchError("box method needs two or more temperatures")
+    span = max(temps) - min(temps)
+    if span <= 0:
+        raise BenchError("box method needs a temperature span")
+    mean = sum(values) / len(values)
+    return (max(values) - min(values)) / (mean * span) * 1e6
+
+
+def worst_rejection_db(freq, re, im, fmin, fmax):
+    """Worst supply rejection over [fmin, fmax] as a positive dB figure:
+    min over f of -20 log10 |vout / vsupply| for a 1 V AC supply source."""
+    worst = None
+    for f, a, b in zip(freq, re, im):
+        if fmin * (1 - 1e-9) <= f <= fmax * (1 + 1e-9):
+            mag = abs(complex(a, b))
+            rej = math.inf if mag == 0 else -20 * math.log10(mag)
+            worst = rej if worst is None else min(worst, rej)
+    if worst is None:
+        raise BenchError("no AC point in %.3g..%.3g Hz" % (fmin, fmax))
+    return worst
+
+
+def tian_loop_gain(v1, i1, v2, i2):
+    """Return ratio T of Tian's method from two injections at one break.
+
+    The loop is cut at one net into a driver side L and a load side R,
+    joined by a series source Vi (v(R) = v(L) + Vi); a shunt source Ii
+    injects into R. Run 1: Vi = 1 V AC, Ii = 0. Run 2: Vi = 0, Ii = 1 A AC.
+    v is v(R), i the current through Vi from R toward L (ngspice's i(Vi) for
+    'Vi R L'). With D = 2 (i1 v2 - v1 i2) + v1 + i2, T = D / (1 - D); a
+    negative-feedback loop has T near +|T| (phase 0) at low frequency, and
+    1 + T is its return difference."""
+    d = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    if d == 1:
+        raise BenchError("loop gain undefined (D = 1)")
+    return d / (1 - d)
+
+
+def phase_margin(freq, loop):
+    """Phase margin (deg) and unity-gain frequency (Hz) of a return ratio T(f).
+
+    The phase of T is unwrapped from its value at the lowest frequency,
+    which must be within 45 deg of 0 (negative feedback); the margin is
+    180 deg plus that phase where |T| first falls through 1."""
+    if len(freq) != len(loop) or len(freq) < 2:
+        raise BenchError("loop gain needs two or more points")
+    mags = [abs(x) for x in loop]
+    if mags[0] <= 1:
+        raise BenchError("loop gain %.3g is below 1 at the lowest frequency" % mags[0])
+    ph = [math.degrees(cmath.phase(loop[0]))]
+    if abs(ph[0]) > 45:
+        raise BenchError("loop gain phase %.1f deg at the lowest frequency: not"
+                         " negative feedback" % ph[0])
+    for x in loop[1:]:
+        p = math.degrees(cmath.phase(x))
+        while p - ph[-1] > 180:
+            p -= 360
+        while p - ph[-1] < -180:
+            p += 360
+        ph.append(p)
+    for k in range(1, len(freq)):
+        if mags[k - 1] > 1 >= mags[k]:
+            la, lb = math.log10(mags[k - 1]), math.log10(mags[k])
+            w = la / (la - lb)
+            lf = math.log10(freq[k - 1]) + w * (math.log10(freq[k]) - math.log10(freq[k - 1]))
+            return 180 + ph[k - 1] + w * (ph[k] - ph[k - 1]), 10 ** lf
+    raise BenchError("loop gain never falls through 1 below %.3g Hz" % freq[-1])
+
+
+# ---- benches ------------------------------------------------------------------
+
+def emit(name, value):
+    print("%s = %.6g" % (name, value))
+
+
+def bench_iq(d):
+    cols = read_table(os.path.join(d, "iq.dat"))
+    t = column(cols, "time")
+    vr, ib = alive_window(cols)
+    t0 = t[-1] - WINDOW
+    vref = settled(t, column(cols, "vref"))
+    iq = -mean_window(t, column(cols, "i(vdd)"), t0, t[-1])
+    emit("vref_v", vref)
+    emit("iq_na", iq * 1e9)
+    emit("ib_na", ib * 1e9)
+    emit("vds7_mv", mean_window(t, column(cols, "s7"), t0, t[-1]) * 1e3)
+
+
+def bench_ioff(d):
+    cols = read_table(os.path.join(d, "ioff.dat"))
+    t = column(cols, "time")
+    t_off = column(cols, "t_off")[0]
+    alive_window(cols, t_off)
+    t0 = t[-1] - WINDOW
+    if t0 < t_off + 1e-3:
+        raise BenchError("the off window starts less than 1 ms after EN_CORE falls")
+    emit("ioff_na", -mean_window(t, column(cols, "i(vdd)"), t0, t[-1]) * 1e9)
+    emit("iddl_off_na", -mean_window(t, column(cols, "i(vddl)"), t0, t[-1]) * 1e9)
+    emit("vref_off_v", mean_window(t, column(cols, "vref"), t0, t[-1]))
+
+
+def bench_tc(d):
+    temps, vals = [], []
+    names = sorted(f for f in os.listdir(d) if f.startswith("tc_") and f.endswith(".dat"))
+    if not names:
+        raise BenchError("no tc_*.dat tables in %s" % d)
+    for f in names:
+        cols = read_table(os.path.join(d, f))
+        alive_window(cols)
+        t = column(cols, "time")
+        temps.append(float(f[3:-4]))
+        vals.append(settled(t, column(cols, "vref")))
+    if min(temps) > 0 or max(temps) < 70:
+        raise BenchError("temperatures %s do not reach 0 and 70 C" % temps)
+    emit("tc_ppm", box_tc_ppm(temps, vals))
+    emit("vref_min_v", min(vals))
+    emit("vref_max_v", max(vals))
+
+
+def bench_psrr(d):
+    alive_op(read_table(os.path.join(d, "psrr_op.dat")))
+    cols = read_table(os.path.join(d, "psrr.dat"))
+    f = column(cols, "frequency")
+    re, im = column(cols, "vref"), column(cols, "vref.imag")
+    emit("psrr_min_db", worst_rejection_db(f, re, im, 0.0, 100e3))
+    emit("psrr_dc_db", worst_rejection_db(f[:1], re[:1], im[:1], f[0], f[0]))
+
+
+def bench_noise(d):
+    alive_op(read_table(os.path.join(d, "noise_op.dat")))
+    cols = read_table(os.path.join(d, "noise.dat"))
+    total = column(cols, "onoise_total")[0]
+    if not total > 0:
+        raise BenchError("integrated noise %.3g is not positive" % total)
+    emit("vn_uvrms", total * 1e6)
+
+
+def bench_stab(d):
+    pms = []
+    for state in ("on", "off"):
+        alive_op(read_table(os.path.join(d, "stab_%s_op.dat" % state)))
+        runs = []
+        for inj in ("v", "i"):
+            cols = read_table(os.path.join(d, "stab_%s_%s.dat" % (state, inj)))
+            runs.append((column(cols, "frequency"),
+                         [complex(a, b) for a, b in zip(column(cols, "vx"), column(cols, "vx.imag"))],
+                         [complex(a, b) for a, b in zip(column(cols, "ix"), column(cols, "ix.imag"))]))
+        (f, v1, i1), (f2, v2, i2) = runs
+        if f != f2:
+            raise BenchError("the two injections of bypass %s have other frequencies" % state)
+        loop = [tian_loop_gain(*x) for x in zip(v1, i1, v2, i2)]
+        pm, ugf = phase_margin(f, loop)
+        emit("pm_byp_%s_deg" % state, pm)
+        emit("ugf_byp_%s_hz" % state, ugf)
+        emit("dc_gain_byp_%s_db" % state, 20 * math.log10(abs(loop[0])))
+        pms.append(pm)
+    emit("pm_deg", min(pms))
+
+
+def bench_ramp(d):
+    cols = read_table(os.path.join(d, "ramp.dat"))
+    t = column(cols, "time")
+    t_ramp = column(cols, "t_ramp_end")[0]
+    if t[-1] - t_ramp < 3e-3:
+        raise BenchError("run ends %.3g ms after the ramp; at least 3 ms needed"
+                         % ((t[-1] - t_ramp) * 1e3))
+    v, sua, vdd = column(cols, "vref"), column(cols, "sua"), column(cols, "vdd")
+    try:
+        alive_window(cols)
+        final = settled(t, v)
+        t_set = settle_time(t, v, final, 0.01, t_ramp)
+        fires = count_firings(sua, vdd)
+        if fires < 1:
+            raise BenchError("the start-up never fired")
+    except BenchError as err:
+        # Review R5: a start-up that never happens, or a VREF that never
+        # settles, fails the row. The only figure is then a lower bound on
+        # the start-up time, the run's length after the ramp (over 3 ms),
+        # which no limit of 2 ms can pass; no other figure is printed.
+        print("post: the macro did not start and settle within the run: %s" % err)
+        emit("t_start_ms", (t[-1] - t_ramp) * 1e3)
+        return
+    emit("t_start_ms", (t_set - t_ramp) * 1e3)
+    emit("vref_v", final)
+    emit("startup_fires", fires)
+
+
+def bench_wake(d):
+    cols = read_table(os.path.join(d, "wake.dat"))
+    t = column(cols, "time")
+    alive_window(cols)
+    vddl = column(cols, "vddl_final")[0]
+    e0 = crossings(t, column(cols, "en_core"), 0.5 * vddl)
+    rdy = crossings(t, column(cols, "ready"), 0.5 * vddl)
+    if len(e0) != 1 or len(rdy) != 1:
+        raise BenchError("en_core rose %d times and READY %d times; once each expected"
+                         % (len(e0), len(rdy)))
+    if t[-1] - rdy[0] < 3e-3:
+        raise BenchError("run ends %.3g ms after READY; at least 3 ms needed"
+                         % ((t[-1] - rdy[0]) * 1e3))
+    v = column(cols, "vref")
+    final = settled(t, v)
+    at_ready = value_at(t, v, rdy[0])
+    emit("vref_v", final)
+    emit("err_pct", abs(at_ready - final) / final * 100)
+    emit("ready_cycles", (rdy[0] - e0[0]) / CLOCK_PERIOD)
+    # worst gate-oxide voltage: bounded by the widest span between any two
+    # nets of the macro at one instant (every gate sits between two of them)
+    nets = [n for n in cols if n.startswith("ox_")]
+    if len(nets) < 2:
+        raise BenchError("no ox_ nets to bound the gate-oxide voltage")
+    span = max(max(cols[n][k] for n in nets) - min(cols[n][k] for n in nets)
+               for k in range(len(t)))
+    emit("vox_max_v", span)
+    emit("vox_over_vdd", span / max(column(cols, "ox_vdd")))
+    emit("venlb_max_v", max(column(cols, "ox_enlb")))
+
+
+def bench_novddl(d):
+    for case in ("absent", "late"):
+        cols = read_table(os.path.join(d, "novddl_%s.dat" % case))
+        t = column(cols, "time")
+        t_vddl = column(cols, "t_vddl")[0]
+        idx = [k for k, tk in enumerate(t) if tk < t_vddl]
+        if len(idx) < 2:
+            raise BenchError("no points before VDDL rises in the %s case" % case)
+        # supply current once the ramp's displacement current has passed
+        t_quiet = column(cols, "t_quiet")[0]
+        iv = [-cols["i(vdd)"][k] for k in idx if t[k] >= t_quiet]
+        if not iv:
+            raise BenchError("no quiet points before VDDL rises in the %s case" % case)
+        emit("idd_novddl_%s_na" % case, max(iv) * 1e9)
+        emit("enh_novddl_%s_v" % case, max(cols["enh"][k] for k in idx))
+        if case == "late":
+            alive_window(cols)
+            emit("vref_late_v", settled(t, column(cols, "vref")))
+
+
+BENCHES = {
+    "iq": bench_iq, "mc": bench_iq, "ioff": bench_ioff, "tc": bench_tc,
+    "psrr": bench_psrr, "noise": bench_noise, "stab": bench_stab,
+    "ramp_fast": bench_ramp, "ramp_slow": bench_ramp, "wake": bench_wake,
+    "ramp_novddl": bench_novddl,
+}
+
+
+def main(argv):
+    if len(argv) < 2 or argv[1] not in BENCHES:
+        print("usage: post.py {%s} [RUN_FOLDER]" % "|".join(sorted(BENCHES)))
+        return 2
+    d = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](d)
+    except BenchError as err:
+        print("post %s: no figure: %s" % (argv[1], err))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,42 @@
+BURL ramp_novddl: VDD comes up while VDDL is absent, or 1 ms late (review R3)
+* VDD rises from 0 in 10 us. Case 'absent': VDDL stays at 0 V (and with it
+* the sequencer's en). Case 'late': VDDL rises 1 ms after the ramp, with en
+* tied to it, and the macro must then start. While VDDL is absent the level
+* shifters must hold the macro off: I(VDD) at most 10 nA once the ramp's
+* displacement current has passed (from 0.3 ms), and ENH below 0.2 V.
+.include spice/burl.spice
+.param tvddl=1.01m
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddl vddl 0 pwl(0 0 {tvddl} 0 {tvddl+10u} {vddl})
+ren vddl en_core 1k
+vbyp byp 0 0
+* the macro's logic pins with their route, 10 fF each
+cen en_core 0 10f
+cbyp byp 0 10f
+xdut vdd vddl 0 en_core byp vref burl
+cload vref 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(xdut.vref_raw) v(xdut.enh) i(vdd) @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+* case absent: VDDL never rises within the run
+alterparam tvddl=10
+reset
+tran 2u 1.01m
+let enh = v(xdut.enh)
+let t_vddl = 0*time + 1.01m
+let t_quiet = 0*time + 0.3m
+wrdata novddl_absent.dat enh i(vdd) t_vddl t_quiet
+* case late: VDDL 1 ms after the ramp; then the macro must come alive
+alterparam tvddl=1.01m
+reset
+tran 2u 5.1m
+let enh = v(xdut.enh)
+let vref = v(vref)
+let vref_raw = v(xdut.vref_raw)
+let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+let t_vddl = 0*time + 1.01m
+let t_quiet = 0*time + 0.3m
+wrdata novddl_late.dat enh i(vdd) vref vref_raw ib5 t_vddl t_quiet
+.endc
+.end

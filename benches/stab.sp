@@ -1,0 +1,52 @@
+BURL stab: clamp loop phase margin, loop broken at VB (review R1)
+* Tian's method at the VB net of a generated copy of the macro (make builds
+* build/stab/burl_open.spice with scripts/open_loop.py): the OTA's output
+* (VBO, the driver side) is joined to VB (the mirror gates, the Miller and VDD
+* caps, the start-up) by vi, and ii injects into VB. Loops 1 (MN5), 2 (MN6,
+* MN7) and 3 (the stack through VREF_RAW and MN7) stay closed. Bypass on (BYP
+* high: Cf hangs on VREF_RAW) and off (filter in); pm_deg is the worse.
+.include build/stab/burl_open.spice
+.param byp_level=0
+.csparam vddl_cs={vddl}
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven en_core 0 {vddl}
+vbyp byp 0 {byp_level}
+xdut vdd vddl 0 en_core byp vref vbo vb burl_open
+cload vref 0 2p
+vi vb vbo dc 0 ac 0
+ii 0 vb dc 0 ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+foreach bypon 0 1
+  if $bypon = 1
+    alterparam byp_level=$&vddl_cs
+    set state = on
+  else
+    set state = off
+  end
+  reset
+  * the operating point from a 6 ms transient at full supply (ngspice's
+  * optran), as from a power-up: Newton from a guess does not converge here
+  optran 0 0 0 5u 8m 20u
+  op
+  let vref_raw = v(xdut.vref_raw)
+  let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+  wrdata stab_{$state}_op.dat vref_raw ib5
+  alter @vi[acmag]=1
+  alter @ii[acmag]=0
+  ac dec 20 1m 10meg
+  let vx = v(vb)
+  let ix = i(vi)
+  wrdata stab_{$state}_v.dat vx ix
+  alter @vi[acmag]=0
+  alter @ii[acmag]=1
+  ac dec 20 1m 10meg
+  let vx = v(vb)
+  let ix = i(vi)
+  wrdata stab_{$state}_i.dat vx ix
+  destroy all
+end
+.endc
+.end

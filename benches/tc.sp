@@ -1,0 +1,32 @@
+BURL tc: VREF over 0 to 70 C, box method
+* One transient start at each temperature (a self-biased core never starts
+* from a bare operating point); the settled VREF is the mean of each run's
+* last 0.5 ms. The corner sets process and supply; the sweep sets the
+* temperature.
+.include spice/burl.spice
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
+ren ens en_core 1k
+vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
+rbyp byps byp 1k
+* the macro's logic pins with their route, 10 fF each
+cen en_core 0 10f
+cbyp byp 0 10f
+xdut vdd vddl 0 en_core byp vref burl
+cload vref 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(xdut.vref_raw) @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+foreach tc 0 10 20 30 40 50 60 70
+  option temp=$tc
+  tran 2u 3m
+  let vref = v(vref)
+  let vref_raw = v(xdut.vref_raw)
+  let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+  wrdata tc_{$tc}.dat vref vref_raw ib5
+  destroy all
+end
+.endc
+.end

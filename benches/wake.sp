@@ -1,0 +1,63 @@
+BURL wake: the whole macro with its sequencer, loaded by 2 pF
+* burl_seq runs in d_cosim (Icarus); its outputs reach burl through the kit's
+* sg13g2_buf_1 on VDDL. The 32.768 kHz clock, reset and en come through 1 kOhm
+* with 20 ns edges. en is synchronous: it rises 1 us after clock edge 3, so
+* edge 0 is clock edge 4 (132.07 us); READY is due at edge 64 (2.085 ms) and
+* the run lasts 3.2 ms past it (review R5).
+.include spice/burl.spice
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vclk clks 0 pulse(0 {vddl} 10u 20n 20n 15.2388u 30.517578u)
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 5u 0 5.02u {vddl})
+rrst rsts rst_n 1k
+ven ens 0 pwl(0 0 102.55u 0 102.57u {vddl})
+ren ens en 1k
+* small input loads of the sequencer's pins
+cclk clk 0 5f
+crst rst_n 0 5f
+cen en 0 5f
+aadc [clk rst_n en] [dclk drst_n den] seq_in
+.model seq_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1n fall_delay=1n
+aseq [dclk drst_n den] [den_core dbyp dready] seq
+.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/burl_seq.vvp"] delay=1n
+adac [den_core dbyp dready] [en_core_d byp_d ready_d] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=5n t_fall=5n
+* the kit's buffers on VDDL drive the macro's logic inputs and READY
+xben en_core en_core_d vddl 0 sg13g2_buf_1
+xbbyp byp byp_d vddl 0 sg13g2_buf_1
+xbrdy ready ready_d vddl 0 sg13g2_buf_1
+cready ready 0 5f
+xdut vdd vddl 0 en_core byp vref burl
+cload vref 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2u 5.3m
+let vref = v(vref)
+let vref_raw = v(xdut.vref_raw)
+let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+let en_core = v(en_core)
+let ready = v(ready)
+let vddl_final = 0*time + vecmax(v(vddl))
+* every net of the macro, to bound the worst gate-oxide voltage (review R7)
+let ox_vss = 0*time
+let ox_vdd = v(vdd)
+let ox_vddl = v(vddl)
+let ox_en_core = v(en_core)
+let ox_byp = v(byp)
+let ox_vref = v(vref)
+let ox_enh = v(xdut.enh)
+let ox_enhb = v(xdut.enhb)
+let ox_enlb = v(xdut.enlb)
+let ox_byph = v(xdut.byph)
+let ox_byphb = v(xdut.byphb)
+let ox_bypl = v(xdut.bypl)
+let ox_vb = v(xdut.vb)
+let ox_vn = v(xdut.vn)
+let ox_vref_raw = v(xdut.vref_raw)
+let ox_sua = v(xdut.sua)
+let ox_suab = v(xdut.suab)
+wrdata wake.dat vref vref_raw ib5 en_core ready vddl_final ox_vss ox_vdd ox_vddl ox_en_core ox_byp ox_vref ox_enh ox_enhb ox_enlb ox_byph ox_byphb ox_bypl ox_vb ox_vn ox_vref_raw ox_sua ox_suab
+.endc
+.end

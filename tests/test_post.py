@@ -1,0 +1,315 @@
+"""Short tests of the benches' measurement code (benches/post.py).
+
+Each measure is fed a signal with a known answer, tight enough to catch a
+factor of 2 or a swapped edge or sign; a worst-of picks the worst with the
+values in both orders; a missing or garbled input must fail.
+"""
+import cmath
+import io
+import math
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import post  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as fh:
+        fh.write(" " + "  ".join(names) + "\n")
+        for row in rows:
+            fh.write(" " + "  ".join("%.10e" % x for x in row) + "\n")
+
+
+class ReadTable(unittest.TestCase):
+    def test_good_file_with_complex_column(self):
+        cols = post.read_table(os.path.join(CASES, "table_ac.dat"))
+        self.assertEqual(cols["frequency"], [1.0, 10.0])
+        self.assertEqual(cols["vref"], [0.1, 0.01])
+        self.assertEqual(cols["vref.imag"], [-0.2, -0.02])
+
+    def test_garbled_number_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.read_table(os.path.join(CASES, "table_garbled.dat"))
+
+    def test_ragged_row_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.read_table(os.path.join(CASES, "table_ragged.dat"))
+
+    def test_header_only_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.read_table(os.path.join(CASES, "table_empty.dat"))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.read_table(os.path.join(CASES, "no_such_table.dat"))
+
+    def test_nan_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.read_table(os.path.join(CASES, "table_nan.dat"))
+
+    def test_missing_column_fails(self):
+        cols = post.read_table(os.path.join(CASES, "table_ac.dat"))
+        with self.assertRaises(post.BenchError):
+            post.column(cols, "vdd")
+
+
+class Waveforms(unittest.TestCase):
+    def setUp(self):
+        self.t = [k * 1e-3 for k in range(1001)]      # 0 .. 1 s
+
+    def test_mean_of_a_ramp(self):
+        # v = 2 t: mean over [0.5, 1] is 1.5 (not 0.75, not 3)
+        v = [2 * x for x in self.t]
+        self.assertAlmostEqual(post.mean_window(self.t, v, 0.5, 1.0), 1.5, places=9)
+
+    def test_mean_is_time_weighted(self):
+        # unequal steps: a value held long must weigh more than one held short
+        t = [0.0, 0.9, 1.0]
+        v = [1.0, 1.0, 3.0]
+        self.assertAlmostEqual(post.mean_window(t, v, 0.0, 1.0), (0.9 + 0.2) / 1.0, places=9)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.mean_window(self.t, self.t, 0.5, 1.5)
+
+    def test_span(self):
+        v = [math.sin(2 * math.pi * 5 * x) for x in self.t]
+        self.assertAlmostEqual(post.span_window(self.t, v, 0.0, 1.0), 2.0, places=3)
+
+    def test_crossings_direction(self):
+        # a 10 Hz square-ish sine starting at 0 going up: rising at 0.1, 0.2..
+        v = [math.sin(2 * math.pi * 10 * x) for x in self.t]
+        rise = post.crossings(self.t, v, 0.5, rising=True)
+        fall = post.crossings(self.t, v, 0.5, rising=False)
+        self.assertAlmostEqual(rise[0], math.asin(0.5) / (2 * math.pi * 10), places=4)
+        self.assertAlmostEqual(fall[0], (math.pi - math.asin(0.5)) / (2 * math.pi * 10), places=4)
+        self.assertEqual(len(rise), 10)
+
+    def test_settle_time_of_an_exponential(self):
+        tau = 0.05
+        v = [1 - math.exp(-x / tau) for x in self.t]
+        ts = post.settle_time(self.t, v, 1.0, 0.01, 0.0)
+        self.assertAlmostEqual(ts, tau * math.log(100), delta=2e-3)
+
+    def test_settle_time_measured_from_after(self):
+        tau = 0.05
+        v = [1 - math.exp(-x / tau) for x in self.t]
+        # already settled after 0.5 s: the settle time is 'after' itself
+        self.assertEqual(post.settle_time(self.t, v, 1.0, 0.01, 0.5), 0.5)
+
+    def test_never_settles_fails(self):
+        v = [x for x in self.t]          # still rising at the end
+        with self.assertRaises(post.BenchError):
+            post.settle_time(self.t, v, 0.5, 0.01, 0.0)
+
+    def test_settled_rejects_creep(self):
+        # 1.0 V creeping 0.1 % over the last 0.5 ms of a 5 ms run
+        t = [k * 1e-5 for k in range(501)]
+        v = [1.0 + 0.01 * x / 5e-3 for x in t]
+        with self.assertRaises(post.BenchError):
+            post.settled(t, v)
+        # 0.04 % over the window is within the 0.05 % bound
+        v = [1.0 + 0.004 * x / 5e-3 for x in t]
+        self.assertAlmostEqual(post.settled(t, v), 1.0038, places=4)
+
+    def test_settled_accepts_flat(self):
+        t = [k * 1e-5 for k in range(501)]
+        v = [1.0 + 1e-6 * math.sin(k) for k in range(501)]
+        self.assertAlmostEqual(post.settled(t, v), 1.0, places=5)
+
+    def test_settled_rejects_dead_output(self):
+        t = [k * 1e-5 for k in range(501)]
+        with self.assertRaises(post.BenchError):
+            post.settled(t, [0.0] * 501)
+
+
+class Firings(unittest.TestCase):
+    def test_counts_rises_relative_to_a_ramping_supply(self):
+        vdd = [0.0, 0.5, 1.0, 2.0, 3.0, 3.3, 3.3, 3.3, 3.3, 3.3]
+        # high from the start of the ramp (one firing), low, high again (two)
+        sua = [0.0, 0.5, 1.0, 2.0, 3.0, 0.0, 0.0, 3.3, 0.0, 0.0]
+        self.assertEqual(post.count_firings(sua, vdd), 2)
+
+    def test_never_high_is_zero(self):
+        vdd = [0.0, 1.0, 2.0, 3.3, 3.3]
+        self.assertEqual(post.count_firings([0.0] * 5, vdd), 0)
+
+    def test_late_single_firing(self):
+        vdd = [0.0, 1.0, 2.0, 3.3, 3.3, 3.3]
+        sua = [0.0, 0.0, 0.0, 3.3, 3.3, 0.0]
+        self.assertEqual(post.count_firings(sua, vdd), 1)
+
+    def test_no_supply_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.count_firings([0.0, 0.0], [0.0, 0.5])
+
+
+class Alive(unittest.TestCase):
+    def test_live(self):
+        post.check_alive(1.0, 25e-9)
+
+    def test_dead_voltage(self):
+        for v in (0.0, 0.84, 1.16):
+            with self.assertRaises(post.BenchError):
+                post.check_alive(v, 25e-9)
+
+    def test_dead_current(self):
+        for i in (0.0, 9e-9, 61e-9):
+            with self.assertRaises(post.BenchError):
+                post.check_alive(1.0, i)
+
+
+class Figures(unittest.TestCase):
+    def test_box_tc(self):
+        # 1.000 V to 1.007 V over 0..70 C: 7 mV / (1.0035 V x 70 C) = 99.65 ppm/C
+        temps = [0, 35, 70]
+        self.assertAlmostEqual(post.box_tc_ppm(temps, [1.0, 1.007, 1.004]),
+                               0.007 / (1.0036666 * 70) * 1e6, places=2)
+        # the same values in the other order give the same box
+        self.assertAlmostEqual(post.box_tc_ppm(temps[::-1], [1.004, 1.007, 1.0]),
+                               post.box_tc_ppm(temps, [1.0, 1.007, 1.004]), places=9)
+
+    def test_box_tc_needs_a_span(self):
+        with self.assertRaises(post.BenchError):
+            post.box_tc_ppm([27, 27], [1.0, 1.0])
+
+    def test_worst_rejection_both_orders(self):
+        f = [1.0, 1e3, 1e5]
+        re = [0.001, 0.05, 0.01]      # 60, 26, 40 dB
+        im = [0.0, 0.0, 0.0]
+        self.assertAlmostEqual(post.worst_rejection_db(f, re, im, 0, 1e5), 26.0206, places=3)
+        self.assertAlmostEqual(post.worst_rejection_db(f[::-1], re[::-1], im, 0, 1e5),
+                               26.0206, places=3)
+
+    def test_worst_rejection_uses_magnitude(self):
+        # 0.03 + 0.04j has magnitude 0.05: 26 dB, not 30.5 (real part alone)
+        self.assertAlmostEqual(post.worst_rejection_db([10.0], [0.03], [0.04], 0, 1e5),
+                               26.0206, places=3)
+
+    def test_worst_rejection_outside_range_ignored(self):
+        self.assertAlmostEqual(post.worst_rejection_db([1.0, 1e6], [0.001, 0.5], [0, 0], 0, 1e5),
+                               60.0, places=6)
+
+    def test_tian_unilateral_loop(self):
+        # driver A behind Zs into load Zl: T = A Zl / (Zs + Zl), here 10/3
+        a, zs, zl = 10.0, 2.0, 1.0
+        v1 = 1 / (1 + a + zs / zl)
+        i1 = -v1 / zl
+        v2 = zs * zl / (zs + (a + 1) * zl)
+        i2 = (a + 1) * v2 / zs
+        self.assertAlmostEqual(post.tian_loop_gain(v1, i1, v2, i2), a * zl / (zs + zl), places=9)
+        # swapped injections must not give the same answer
+        self.assertNotAlmostEqual(post.tian_loop_gain(v2, i2, v1, i1), a * zl / (zs + zl), places=3)
+
+    def test_phase_margin_two_poles(self):
+        # T = A / ((1 + s/p1)(1 + s/p2)), A = 1000, p1 = 10 Hz, p2 = 10 kHz
+        a, p1, p2 = 1000.0, 10.0, 1e4
+        freq = [10 ** (k / 50) for k in range(0, 301)]       # 1 Hz .. 1 MHz
+        loop = [a / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in freq]
+        pm, ugf = post.phase_margin(freq, loop)
+        # exact: |T| = 1 where f solves the quartic; find it by bisection
+        lo, hi = 1.0, 1e6
+        for _ in range(200):
+            mid = math.sqrt(lo * hi)
+            if abs(a / ((1 + 1j * mid / p1) * (1 + 1j * mid / p2))) > 1:
+                lo = mid
+            else:
+                hi = mid
+        exact = 180 + math.degrees(cmath.phase(a / ((1 + 1j * lo / p1) * (1 + 1j * lo / p2))))
+        self.assertAlmostEqual(pm, exact, delta=0.3)
+        self.assertAlmostEqual(ugf / lo, 1.0, delta=0.01)
+        self.assertLess(pm, 60)           # about 52 deg: a loop past 90 deg of lag
+        self.assertGreater(pm, 45)
+
+    def test_phase_margin_positive_feedback_fails(self):
+        freq = [1.0, 10.0, 100.0]
+        with self.assertRaises(post.BenchError):
+            post.phase_margin(freq, [-100.0, -10.0, -0.1])
+
+    def test_phase_margin_low_gain_fails(self):
+        with self.assertRaises(post.BenchError):
+            post.phase_margin([1.0, 10.0], [0.5, 0.1])
+
+
+class Benches(unittest.TestCase):
+    """Whole benches on synthetic runs: a dead core prints no figure."""
+
+    def run_bench(self, name, folder):
+        out = io.StringIO()
+        with redirect_stdout(out):
+            rc = post.main(["post.py", name, folder])
+        return rc, out.getvalue()
+
+    def iq_table(self, folder, vref_raw, ib):
+        t = [k * 1e-5 for k in range(501)]
+        write_table(os.path.join(folder, "iq.dat"),
+                    ["time", "vref", "vref_raw", "s7", "ib5", "i(vdd)"],
+                    [(x, vref_raw, vref_raw, 0.054, ib, -150e-9) for x in t])
+
+    def test_iq_live(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.iq_table(d, 1.0, 25e-9)
+            rc, out = self.run_bench("iq", d)
+            self.assertEqual(rc, 0, out)
+            self.assertIn("iq_na = 150", out)
+            self.assertIn("vds7_mv = 54", out)
+
+    def test_iq_dead_core_prints_nothing(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.iq_table(d, 0.0, 0.0)
+            rc, out = self.run_bench("iq", d)
+            self.assertEqual(rc, 1)
+            self.assertNotIn("iq_na", out)
+
+    def ramp_table(self, folder, vref, sua_high=True):
+        t = [k * 1e-5 for k in range(501)]            # 5 ms, ramp ends at 1 ms
+        rows = []
+        for x in t:
+            vdd = min(x / 1e-3, 1.0) * 3.3
+            rows.append((x, vref(x), vref(x), 25e-9 if vref(x) > 0.5 else 0.0,
+                         vdd if (sua_high and x < 1.2e-3) else 0.0, vdd, 1e-3))
+        write_table(os.path.join(folder, "ramp.dat"),
+                    ["time", "vref", "vref_raw", "ib5", "sua", "vdd", "t_ramp_end"], rows)
+
+    def test_ramp_start_time(self):
+        # VREF rises as 1 - exp(-(t - 1 ms)/0.2 ms) after the ramp: within 1 %
+        # at 0.2 ms x ln 100 = 0.92 ms after the ramp
+        with tempfile.TemporaryDirectory() as d:
+            self.ramp_table(d, lambda x: 0.0 if x < 1e-3 else 1.0 - math.exp(-(x - 1e-3) / 2e-4))
+            rc, out = self.run_bench("ramp_fast", d)
+            self.assertEqual(rc, 0, out)
+            figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+            self.assertAlmostEqual(float(figs["t_start_ms"]), 0.921, delta=0.015)
+            self.assertEqual(figs["startup_fires"], "1")
+
+    def test_ramp_never_started_fails_the_row(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.ramp_table(d, lambda x: 0.0)
+            rc, out = self.run_bench("ramp_fast", d)
+            self.assertEqual(rc, 0, out)
+            self.assertIn("t_start_ms = 4", out)           # the run's 4 ms after the ramp
+            self.assertNotIn("vref_v", out)
+            self.assertNotIn("startup_fires", out)
+
+    def test_ramp_garbled_table_gives_nothing(self):
+        with tempfile.TemporaryDirectory() as d:
+            with open(os.path.join(d, "ramp.dat"), "w") as fh:
+                fh.write(" time vref\n 0.0 x\n")
+            rc, out = self.run_bench("ramp_fast", d)
+            self.assertEqual(rc, 1)
+            self.assertNotIn("t_start_ms", out)
+
+    def test_unknown_bench(self):
+        rc, _ = self.run_bench("nokit", CASES)
+        self.assertEqual(rc, 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
