@@ -19,7 +19,7 @@ build/rtl/burl_seq.vvp: rtl/burl_seq.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # the stab bench's break-point copy of the macro (generated)
-build/stab/burl_open.spice: scripts/open_loop.py spice/burl_bias.spice spice/burl_core.spice spice/burl.spice
+build/stab/burl_open.spice: scripts/open_loop.py spice/burl_ota.spice spice/burl_stack.spice spice/burl_bias.spice spice/burl_core.spice spice/burl.spice
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/open_loop.py $@
 

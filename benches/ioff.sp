@@ -2,8 +2,9 @@ BURL ioff: macro supply current off (VDD), and the VDDL current (review R6)
 * The macro is first enabled and must come alive (review R4), then EN_CORE
 * falls at 3 ms and the off currents are the means of the last 0.5 ms.
 .include spice/burl.spice
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise from 0 in 20 us (the run starts from the all-zero state)
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddl vddl 0 pwl(0 0 20u {vddl})
 ven ens 0 pwl(0 0 50u 0 50.02u {vddl} 3m {vddl} 3.00002m 0)
 ren ens en_core 1k
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)

@@ -3,8 +3,9 @@ BURL iq: supply current on, settled, with the bias figures of review R2
 * EN_CORE and BYP come as 1.2 V logic through 1 kOhm with 20 ns edges, in the
 * sequencer's order: both rise at 50 us, BYP falls 48 sleep-clock cycles later.
 .include spice/burl.spice
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise from 0 in 20 us (the run starts from the all-zero state)
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddl vddl 0 pwl(0 0 20u {vddl})
 ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
 ren ens en_core 1k
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)

@@ -13,9 +13,9 @@ cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-* the operating point from a 6 ms transient at full supply (ngspice's optran),
+* the operating point from an 8 ms transient at full supply (ngspice's optran),
 * as from a power-up, since Newton from a guess does not converge here
-optran 0 0 0 10u 6m 0
+optran 0 0 0 5u 8m 20u
 op
 let vref_raw = v(xdut.vref_raw)
 let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]

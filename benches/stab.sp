@@ -27,7 +27,7 @@ foreach bypon 0 1
     set state = off
   end
   reset
-  * the operating point from a 6 ms transient at full supply (ngspice's
+  * the operating point from an 8 ms transient at full supply (ngspice's
   * optran), as from a power-up: Newton from a guess does not converge here
   optran 0 0 0 5u 8m 20u
   op

@@ -4,8 +4,9 @@ BURL tc: VREF over 0 to 70 C, box method
 * last 0.5 ms. The corner sets process and supply; the sweep sets the
 * temperature.
 .include spice/burl.spice
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise from 0 in 20 us (the run starts from the all-zero state)
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddl vddl 0 pwl(0 0 20u {vddl})
 ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
 ren ens en_core 1k
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)

@@ -1,15 +1,17 @@
 BURL wake: the whole macro with its sequencer, loaded by 2 pF
 * burl_seq runs in d_cosim (Icarus); its outputs reach burl through the kit's
 * sg13g2_buf_1 on VDDL. The 32.768 kHz clock, reset and en come through 1 kOhm
-* with 20 ns edges. en is synchronous: it rises 1 us after clock edge 3, so
-* edge 0 is clock edge 4 (132.07 us); READY is due at edge 64 (2.085 ms) and
+* with 20 ns edges; reset is released at 30 us, once VDDL is up. en is
+* synchronous: it rises 1 us after clock edge 3, so edge 0 is clock edge 4
+* (132.07 us); READY is due at edge 64 (2.085 ms) and
 * the run lasts 3.2 ms past it (review R5).
 .include spice/burl.spice
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supplies rise from 0 in 20 us (the run starts from the all-zero state)
+vdd vdd 0 pwl(0 0 20u {vdd})
+vddl vddl 0 pwl(0 0 20u {vddl})
 vclk clks 0 pulse(0 {vddl} 10u 20n 20n 15.2388u 30.517578u)
 rclk clks clk 1k
-vrst rsts 0 pwl(0 0 5u 0 5.02u {vddl})
+vrst rsts 0 pwl(0 0 30u 0 30.02u {vddl})
 rrst rsts rst_n 1k
 ven ens 0 pwl(0 0 102.55u 0 102.57u {vddl})
 ren ens en 1k

@@ -7,7 +7,7 @@
 *   VREF_RAW  the reference, before the filter; it also gates MN7 in burl_bias
 *
 * Topology: three stacked self-cascode stages and a base device, all bodies at VSS.
-*   MP16 feeds A:  MN12 (12 units, diode, gate A) sits on B; MN18 (1 unit, gate A)
+*   MP16 feeds A:  MN12 (12 units, diode, gate A) sits on B; MN18 (the base, gate A)
 *                  is the base device, B to VSS, and sinks all four legs (4 I_B).
 *   MP17 feeds C:  MN14 (12 units, diode, gate C) sits on D; MN13 (1 unit, gate C)
 *                  D to B, carries 3 I_B.
@@ -24,18 +24,21 @@
 * body effect scales their sum by eta). At typical, with MN18 a unit like the
 * others: VGS18 about 0.57 V (CTAT), PTAT sum about 0.32 V, VREF_RAW about
 * 0.89 V with I_B rising as in burl_bias, and a flat TC (blk_stack: 71 ppm/C).
-* The flat-TC level of any such stack is the base device's extrapolated (0 K)
-* threshold: along the chain every other gate-source drop is cancelled by one
-* of the same source voltage. With this kit's hv NMOS that is near 0.89 V. The
-* base device MN18 is therefore drawn longer than the unit (L 8 um, not 1.5 um):
-* its higher VGS lifts VREF_RAW to about 0.96 V at typical, which the function
-* rows need, and costs a positive TC of about 200 ppm/C (see the design notes).
+* The flat-TC level of any such stack is, to first order, the base device's
+* extrapolated (0 K) threshold: along the chain every other gate-source drop
+* is cancelled by one at the same source voltage. With a unit base device
+* that level is near 0.89 V on this kit. So the base device MN18 is not a
+* unit: a large device of many narrow (0.3 um) fingers and long L at W/L 0.3,
+* whose narrow-width and long-channel thresholds sit higher, and whose higher
+* VGS lifts VREF_RAW to about 0.96 V at typical for the function rows, at
+* 150 to 175 ppm/C over the corners (bench tc; see the design notes). The
+* 12:1 pairs (MN12/MN13 on B, MN14/MN15 on D, MN16/MN17 on F) keep their units.
 * Unit NMOS: W 2.4 um in 8 fingers of 0.3 um, L 1.5 um (W/L 1.6, 3.6 um2 of gate).
 *   The narrow fingers raise the threshold (narrow-width effect), which lifts the
-*   flat-TC VREF by about 30 mV; W/L 1.6 keeps MN18 (4 I_B) in weak to moderate
-*   inversion and sets the TC (wider: lower VREF and negative TC). 3.6 um2 gives
-*   sigma(VTH) = 7 mV/sqrt(3.6) = 3.7 mV a unit; VREF sees the four one-unit
-*   devices with unity weight, so sigma(VREF) about 2.06 x 3.7 = 7.6 mV (0.85 %).
+*   flat-TC VREF by about 30 mV; W/L 1.6 keeps the units in weak inversion.
+*   3.6 um2 gives sigma(VTH) = 7 mV/sqrt(3.6) = 3.7 mV a unit; VREF sees the
+*   three one-unit devices MN13, MN15, MN17 with unity weight (MN18, 307 um2,
+*   adds 0.4 mV), so sigma(VREF) about 6.5 mV (0.7 %).
 * PMOS unit: W 4 um, L 4 um, the same unit as MP10/MP11 in burl_bias.
 * Budget: 4 x I_B (100 nA at typical) from VDD; off: leakage only (under 1 nA).
 .subckt burl_stack VDD VSS VB ENLB VREF_RAW
@@ -44,8 +47,8 @@ XMP16 A VB VDD VDD sg13_hv_pmos w=4u l=4u $ leg 1, unit of MP10: feeds MN12 (nod
 XMP17 C VB VDD VDD sg13_hv_pmos w=4u l=4u $ leg 2, unit of MP10: feeds MN14 (node C)
 XMP18 E VB VDD VDD sg13_hv_pmos w=4u l=4u $ leg 3, unit of MP10: feeds MN16 (node E)
 XMP19 VREF_RAW VB VDD VDD sg13_hv_pmos w=4u l=4u $ leg 4, unit of MP10: feeds MN17 (VREF_RAW)
-* ---- base device: one unit at 4 I_B, source at VSS: the CTAT VGS18
-XMN18 B A VSS VSS sg13_hv_nmos w=2.4u l=10u ng=8 $ the base device, 4 I_B: unit width, L 8 um (W/L 0.3) lifts VREF from the 0.89 V flat-TC point to 0.96 V, at about +200 ppm/C
+* ---- base device at 4 I_B, source at VSS: the CTAT VGS18
+XMN18 B A VSS VSS sg13_hv_nmos w=9.6u l=32u ng=32 $ the base device, 4 I_B, not a unit: 32 fingers of 0.3 um, L 32 um (W/L 0.3, 307 um2); its higher extrapolated threshold lifts the flat-TC level (VREF 0.96 V at about 160 ppm/C)
 * ---- stage 1: MN12 (12 units, diode on A) over MN18; pair MN12/MN13 on B
 XMN12_01 A A B VSS sg13_hv_nmos w=2.4u l=1.5u ng=8 $ MN12 unit 1 of 12: 12:1 to MN13
 XMN12_02 A A B VSS sg13_hv_nmos w=2.4u l=1.5u ng=8 $ MN12 unit 2 of 12

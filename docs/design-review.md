@@ -11,8 +11,8 @@ met at some corner it stands in signoff/pending with its reason.
 | R1 | the clamp loop cannot reach 45 deg with grounded caps | bench stab (row stability, figure stab.pm_deg): Tian's method with the loop broken at VB in a generated copy of the macro (scripts/open_loop.py), loops 1, 2 and 3 closed, bypass on and off, the worse margin judged; Miller cap_cmim VB to VP with an rhigh nulling resistor in spice/burl_bias.spice | see README results |
 | R2 | VDS of MN7 is UT ln 8, not eta UT ln 8 | bench iq prints vds7_mv and ib_na at each corner (own rows bias_vds7 and bias_current) | see README results |
 | R3 | level shifters undefined while VDDL is absent or late | bench ramp_novddl at every corner: VDDL at 0 V, and VDDL 1 ms late; own rows novddl_current, novddl_current_late (I(VDD) at most 10 nA), novddl_enh, novddl_enh_late (ENH below 0.2 V), novddl_then_alive; bench blk_ls prints y_novddl_v | see README results |
-| R4 | one-sided rows pass on a dead core | benches/post.py: every bench reads VREF_RAW and the MN5 branch from its own run (0.85 to 1.15 V, 10 to 60 nA) and prints no figure otherwise; tests/test_post.py feeds a dead run to the iq bench and expects no figure | the test on a patched copy of the whole deck (core held dead in ngspice) is not built yet: pending row r4-dead-core-deck |
-| R5 | start-up and settling judged against the same run's end | benches/post.py: settled value is the mean of the last 0.5 ms of a run lasting at least 3 ms past READY or the ramp; the run fails if VREF moves more than 0.05 % there or is outside 0.85 to 1.15 V; a start-up that never fires fails; the fault startup_vb_wrong_net must fail startup_fast | see README results |
+| R4 | one-sided rows pass on a dead core | benches/post.py: every bench reads VREF_RAW and the MN5 branch from its own run (0.85 to 1.15 V, 10 to 60 nA) and prints no figure otherwise; tests/test_post.py feeds a dead run to the iq bench and expects no figure; tests/dead_core.sh (in make test) applies tests/faults/core_held_dead.patch (VB held at VDD) to a copy and runs the iq and noise benches at typical: both must print no figure | built |
+| R5 | start-up and settling judged against the same run's end | benches/post.py: settled value is the mean of the last 0.5 ms of a run lasting at least 3 ms past READY or the ramp; the run fails if VREF moves more than 0.05 % there or is outside 0.85 to 1.15 V; a start-up that never fires, or a VREF that never settles, gives only the run's length after the ramp as t_start_ms, a lower bound that fails the 2 ms row; the fault startup_vb_wrong_net (tests/faults/) must fail startup_fast and does (signoff's faults check) | see README results |
 | R6 | off current on VDDL not stated | bench ioff prints iddl_off_na beside ioff_na; the sequencer holds all state still while en is low (rtl/burl_seq.sv) | the sequencer's off current from the flow's power report waits for the flow (pending row flow) |
 | R7 | gate oxide at 3.6 V | bench wake prints vox_max_v (an upper bound: the widest span between any two nets of the macro at one instant) and venlb_max_v (own row enlb_swing, at most 1.32 V); NMOS pull-downs take ENLB from the VDDL side | see README results |
 | R8 | filter tau mis-budgeted; start-up can chatter | bench blk_filt prints tau_us; benches ramp_fast and ramp_slow print startup_fires (own rows startup_once_fast, startup_once_slow); the start-up closes the filter's second bypass while it pulls | see README results |
