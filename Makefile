@@ -41,7 +41,8 @@ build/venv/bin/python:
 	build/venv/bin/pip install -q matplotlib
 
 wake-plot: all build/venv/bin/python
-	$(SIGNOFF) sim signoff/burl.toml wake --corner tt
+	@# signoff sim exits non-zero when a row misses; the plot needs only the run's table
+	-$(SIGNOFF) sim signoff/burl.toml wake --corner tt
 	build/venv/bin/python scripts/plot_wake.py build/signoff/burl.sim.wake/spec/wake/tt/wake.dat docs/wake.png
 
 clean:

@@ -31,7 +31,8 @@ def limit_text(row):
         parts.append("at least %g" % row["min"])
     if "max" in row:
         parts.append("at most %g" % row["max"])
-    text = ", ".join(parts) + " " + row.get("unit", "")
+    unit = row.get("unit", "")
+    text = ", ".join(parts) + ("" if unit in ("", "1") else " " + unit)
     return text + (" (stretch)" if row.get("stretch") else "")
 
 

@@ -60,16 +60,55 @@ Every row of signoff/burl.toml (the locked limits and the project's own
 rows), its limit, and its figure at each corner: tt (3.3 V, 27 C), slow (ss,
 2.0 V, 0 C, res/cap wcs) and fast (ff, 3.6 V, 70 C, res/cap bcs). All figures
 come from the schematic (no layout exists yet), from the run named in the
-last column. The table is typed out by scripts/results_table.py from that
-run's spec/values.csv.
+last column: run 1 is `make test` (signoff run signoff/burl.toml, verdict
+SIGNOFF OPEN) at commit f463ab1, on 2026-12-25. The table is typed out by
+scripts/results_table.py from that run's spec/values.csv.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | from |
+|---|---|---|---|---|---|
+| iq_on | at most 400 nA | 137.9 | - | - | schematic, run 1 |
+| tc | at most 200 ppm/C | 160.6 | 147.6 | 175.5 | schematic, run 1 |
+| vref_sigma | at most 0.02 | 0.00988 | - | - | schematic, run 1 |
+| psrr | at least 25 dB | 28.6 | 30.02 | 26.68 | schematic, run 1 |
+| noise | at most 200 uVrms | 80.35 | 75.82 | 87.65 | schematic, run 1 |
+| ready_settle | at most 0.5 % | 0.003498 | 0.003203 | 0.001538 | schematic, run 1 |
+| ioff | at most 10 nA | 0.02683 | 0.003542 | 0.2792 | schematic, run 1 |
+| tc_typ | at most 100 ppm/C (stretch) | 160.6 | - | - | schematic, run 1 |
+| iq_on_typ | at most 200 nA (stretch) | 137.9 | - | - | schematic, run 1 |
+| function_tt | at least 0.95, at most 1.05 V | 0.9625 | - | - | schematic, run 1 |
+| function | at least 0.85, at most 1.15 V | 0.9625 | 1 | 0.9224 | schematic, run 1 |
+| stability | at least 45 deg | 62.51 | 66.28 | 58.11 | schematic, run 1 |
+| startup_fast | at most 2 ms | 0.4491 | 1.26 | 0.3617 | schematic, run 1 |
+| startup_slow | at most 2 ms | 0 | 0 | 0 | schematic, run 1 |
+| model | at most 2 mV | not measured | not measured | not measured | not built, run 1 |
+| logic_bench | at most 0 | not measured | - | - | not built, run 1 |
+| logic_reset | at most 0 | not measured | - | - | not built, run 1 |
+| slack_setup | at least 0 ns | not measured | - | - | not built, run 1 |
+| slack_hold | at least 0 ns | not measured | - | - | not built, run 1 |
+| routed | at most 0 | not measured | - | - | not built, run 1 |
+| bias_current | at least 12, at most 45 nA | 22.18 | 18.98 | 26.33 | schematic, run 1 |
+| bias_vds7 | at least 44, at most 66 mV | 56.17 | 51.15 | 64.12 | schematic, run 1 |
+| ready_edge | at least 63.9, at most 64.1 cycles | 64 | 64 | 64 | schematic, run 1 |
+| gate_oxide | at most 1 | 1.037 | 1.052 | 1.036 | schematic, run 1 |
+| enlb_swing | at most 1.32 V | 1.238 | 1.11 | 1.365 | schematic, run 1 |
+| startup_once_fast | at most 1 | 1 | 1 | 1 | schematic, run 1 |
+| startup_once_slow | at most 1 | 1 | 1 | 1 | schematic, run 1 |
+| novddl_current | at most 10 nA | 0.3937 | 0.3634 | 0.6452 | schematic, run 1 |
+| novddl_current_late | at most 10 nA | 0.3937 | 0.3634 | 0.6452 | schematic, run 1 |
+| novddl_enh | at most 0.2 V | 0.02634 | 0.02642 | 0.02295 | schematic, run 1 |
+| novddl_enh_late | at most 0.2 V | 0.02634 | 0.02642 | 0.02295 | schematic, run 1 |
+| novddl_then_alive | at least 0.85, at most 1.15 V | 0.9625 | 1 | 0.9224 | schematic, run 1 |
+| rhigh_4ktr | at least 0.9, at most 1.1 | 1 | 1 | 1 | schematic, run 1 |
+| startup_released_current | at most 5 nA | 2.797 | - | - | schematic, run 1 |
+| ls_novddl | at most 0.2 V | 0.01589 | 0.01614 | 0.01419 | schematic, run 1 |
 
-Rows marked 'not measured' have no bench yet (model, sequencer bench, flow),
-or their runs gave no value; every unmet row stands in signoff/pending with
-its reason. tc misses its limit at every corner: on this kit the stack's
-flat-TC level is near 0.89 V, and VREF is lifted to 0.97 V for the function
-rows at a cost in TC (docs/design-notes.md, entry 5).
+Rows marked 'not measured' have no bench yet (model, sequencer bench, flow);
+every unmet row stands in signoff/pending with its reason. Missed now:
+gate_oxide and enlb_swing (nanosecond edge overshoots in the level shifters,
+the project's own rows of review R7) and the tc_typ stretch row. VREF sits at
+0.96 V at typical rather than 1.0 V: on this kit the stack's flat-TC level is
+near 0.89 V, and the base device MN18 is sized to lift it (docs/design-notes.md,
+entry 5). tc and psrr are judged on the schematic until the core is drawn.
 
 ![wake-up at typical](docs/wake.png)
 
