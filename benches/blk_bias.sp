@@ -1,14 +1,11 @@
-blk_bias: BURL bias generator (burl_bias + burl_ota): start-up, settled bias, VREF_RAW sweep, clamp-loop stability
+blk_bias: BURL bias generator (burl_bias + burl_ota): start-up, settled bias, VREF_RAW sweep
 * Transient: off (0-200 us), enable ramp at 200 us, bench-only kick at 220 us
 * (stands in for burl_start), settle; VREF_RAW steps 1.0 -> 0.9 -> 1.1 V.
-* AC: clamp loop broken at VB by Tian's method in a bench-only test copy
-* (burl_bias_tb_open below), VREF_RAW held by a bench source: loops 1 and 2.
-* Tv = -v(VBX)/v(VB) (series source), Ti = -i(VBRK)/(i(VBRK)+Iinj) (shunt
-* injection into VB), T = (Tv Ti - 1)/(Tv + Ti + 2).
 * Prints (only if MN5's current is 10-60 nA and settled): ib_na, ib6_na,
 * vds7_mv, vn_v, vb_v, vp_minus_vn_mv, itail_na, iq_bias_na, ileg_na, vcs_mv
 * (OTA common source), tsettle_us (kick release to +-1 %), ib_lo_na / ib_hi_na
-* (VREF_RAW 0.9 / 1.1 V), ioff_bias_na (before enable), pm_deg, ugf_hz.
+* (VREF_RAW 0.9 / 1.1 V), ioff_bias_na (before enable). The clamp loop's
+* stability is the stab bench's, on the whole macro.
 .include spice/burl_ota.spice
 .include spice/burl_bias.spice
 
@@ -42,57 +39,6 @@ SKICK vb vkb kc 0 swkick
 RKICK vkb vbpull 2meg
 VBPULL vbpull 0 {vdd-1.0}
 .model swkick sw vt=0.5 vh=0.1 ron=1k roff=1e15
-
-* ---------------- bench-only test copy with the loop broken at VB ----------------
-* NOT a design file: a copy of burl_bias whose OTA output (VBX) is split from
-* the mirror gate (VB) so that the bench can insert Tian's probe. Keep it equal
-* to spice/burl_bias.spice apart from that one net.
-.subckt burl_bias_tb_open VDD VSS ENH ENLB VBX VB VN VREF_RAW
-XM10 VN VB VDD VDD sg13_hv_pmos w=4u l=4u
-XM11 VP VB VDD VDD sg13_hv_pmos w=4u l=4u
-XM5 VN VN VSS VSS sg13_hv_nmos w=4u l=4u
-XM6A VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6B VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6C VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6D VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6E VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6F VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6G VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM6H VP VN S7 VSS sg13_hv_nmos w=4u l=4u
-XM7A S7 VREF_RAW S7B VSS sg13_hv_nmos w=0.5u l=11.25u
-XM7B S7B VREF_RAW S7C VSS sg13_hv_nmos w=0.5u l=11.25u
-XM7C S7C VREF_RAW S7D VSS sg13_hv_nmos w=0.5u l=11.25u
-XM7D S7D VREF_RAW VSS VSS sg13_hv_nmos w=0.5u l=11.25u
-XOTA VDD VSS VP VN VBX ENLB burl_ota
-XCM VB VZ cap_cmim w=26u l=26u
-XRZ VZ VP VSS rhigh w=0.5u l=100u b=33
-XCDD1 VDD VB cap_cmim w=45u l=45u
-XCDD2 VDD VB cap_cmim w=45u l=45u
-XMCL VP VP VN VSS sg13_hv_nmos w=0.5u l=1u
-XMP1 VB ENH VDD VDD sg13_hv_pmos w=0.5u l=1u
-XMN1 VN ENLB VSS VSS sg13_hv_nmos w=0.5u l=1u
-Cw_VP VP VSS 2f
-Cw_VZ VZ VSS 2f
-Cw_S7 S7 VSS 2f
-Cw_S7B S7B VSS 1f
-Cw_S7C S7C VSS 1f
-Cw_S7D S7D VSS 1f
-.ends burl_bias_tb_open
-
-XTB vddt 0 vddt 0 vbx vbt vnt vreft burl_bias_tb_open
-VREFT vreft_s 0 1.0
-RREFT vreft_s vreft 1k
-XLT1 vldt vbt vddt vddt sg13_hv_pmos w=4u l=4u
-XLT2 vldt vbt vddt vddt sg13_hv_pmos w=4u l=4u
-XLT3 vldt vbt vddt vddt sg13_hv_pmos w=4u l=4u
-XLT4 vldt vbt vddt vddt sg13_hv_pmos w=4u l=4u
-VLDT vldt 0 1.0
-* Tian's probe: series source VBX -> VB, shunt current injection into VB
-VBRK vbx vbt DC 0 AC 1
-IINJ 0 vbt DC 0 AC 0
-* 0.1 nA DC sink on VB removes the zero-current state from the operating point
-* (no AC effect; 0.4 % of I_B)
-ITRK vbt 0 DC 0.1n
 
 .control
 save v(vb) v(vn) v(xdut.vp) v(xdut.s7) i(vdd) i(vld)
@@ -192,37 +138,7 @@ else
   echo "blk_bias: core dead or unsettled (ib $&m_ib A), no figure printed"
 end
 
-* ---- clamp loop gain (Tian), loops 1 and 2, at the test copy's operating point ----
-if alive & settled
-  op
-  let ibt = @n.xtb.xm5.nsg13_hv_nmos[ids]
-  echo "blk_bias: test copy ib $&ibt A"
-  let alivet = (ibt ge 10n) & (ibt le 60n)
-  if alivet
-    ac dec 20 1m 10meg
-    let tv = -v(vbx)/v(vbt)
-    alter VBRK ac = 0
-    alter IINJ ac = 1
-    ac dec 20 1m 10meg
-    let ti = -i(vbrk)/(i(vbrk) + 1)
-    let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-    let tmag = mag(tl)
-    let tph = 180/pi*cph(tl)
-    let t0 = real(tl[0])
-    let m_ugf = -1
-    let m_ph = -1e3
-    meas ac m_ugf when tmag=1 fall=1 > /dev/null
-    meas ac m_ph find tph when tmag=1 fall=1 > /dev/null
-    let t0db = 20*log10(abs(t0))
-    echo "blk_bias: loop gain at 1 mHz $&t0db dB (real part $&t0)"
-    if (m_ugf gt 0) & (m_ph gt -900) & (t0 gt 0)
-      let f_pm = 180 + m_ph
-      echo "pm_deg = $&f_pm"
-      echo "ugf_hz = $&m_ugf"
-    end
-  else
-    echo "blk_bias: test copy dead at its operating point (ib $&ibt A), no pm printed"
-  end
-end
+* The clamp loop's phase margin is the stab bench's (benches/stab.sp): the
+* whole macro with all three loops closed, broken at VB in a generated copy.
 .endc
 .end

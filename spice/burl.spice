@@ -23,15 +23,15 @@ XSTART VDD VSS ENH ENHB VREF_RAW VB VN SUA SUAB burl_start
 * output low-pass with its two bypass gates and the off clamp on VREF
 XFILT VDD VSS BYPH BYPHB SUA SUAB ENLB VREF_RAW VREF burl_filt
 * estimated wire loads of the nets between blocks (about 0.1 fF/um of route)
-Cw_enh ENH VSS 5f
-Cw_enhb ENHB VSS 5f
-Cw_enlb ENLB VSS 5f
-Cw_byph BYPH VSS 3f
-Cw_byphb BYPHB VSS 3f
-Cw_bypl BYPL VSS 1f
-Cw_vb VB VSS 5f
-Cw_vn VN VSS 3f
-Cw_vref_raw VREF_RAW VSS 5f
-Cw_sua SUA VSS 3f
-Cw_suab SUAB VSS 3f
+Cw_enh ENH VSS 5f $ estimated wire load, about 50 um of route
+Cw_enhb ENHB VSS 5f $ estimated wire load, about 50 um of route
+Cw_enlb ENLB VSS 5f $ estimated wire load, about 50 um of route
+Cw_byph BYPH VSS 3f $ estimated wire load, about 30 um of route
+Cw_byphb BYPHB VSS 3f $ estimated wire load, about 30 um of route
+Cw_bypl BYPL VSS 1f $ estimated wire load, about 10 um of route
+Cw_vb VB VSS 5f $ estimated wire load, about 50 um of route
+Cw_vn VN VSS 3f $ estimated wire load, about 30 um of route
+Cw_vref_raw VREF_RAW VSS 5f $ estimated wire load, about 50 um of route
+Cw_sua SUA VSS 3f $ estimated wire load, about 30 um of route
+Cw_suab SUAB VSS 3f $ estimated wire load, about 30 um of route
 .ends burl

@@ -36,4 +36,6 @@ XMN3 Y YB VSS VSS sg13_hv_nmos w=0.3u l=1u ; weak (W/L 0.3): holds Y at power-up
 * device capacitance that couples Y to VDD: MP2 drain, MP1 gate)
 XC1 Y VSS cap_cmim w=8u l=8u ; 96 fF: Y follows VSS while VDD ramps, and dilutes the gate-drain charge that YB's edges couple into Y (no dip below VSS, review R7)
 XC2 YB VDD cap_cmim w=8u l=8u ; 96 fF: YB follows VDD while VDD ramps, and dilutes the charge that Y's edges couple into YB
+* every net of this cell is a port; their estimated wire loads sit at the top
+* level (spice/burl.spice), where the route between blocks is
 .ends burl_ls

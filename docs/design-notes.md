@@ -7,12 +7,16 @@ the schematic; nothing here is from a drawn layout yet.
 ## Bias generator (burl_bias, burl_ota)
 
 1. **Clamp loop phase margin 19 deg at the first cut** (Rz 1.6 MOhm, OTA tail
-   1:4 of MN5; bench blk_bias, schematic, loop broken at VB with VREF_RAW held).
+   1:4 of MN5; the first cut of bench blk_bias, schematic, loop broken at VB
+   in a hand-made copy of the block with VREF_RAW held; that copy is gone, and
+   the stab bench now breaks the loop in a generated copy of the whole macro).
    Cause: the VB-to-VDD cap (6 pF, held against supply ripple) makes VB the
    heavy node, so the second pole is gm11/C_VB (about 13 kHz), not gm11/C_VP.
    Fix: tail cut to 1:16 (about 1.7 nA) and Rz raised to 10 MOhm, which puts a
    left-half-plane zero near that pole; the OTA's pair and load were made
-   smaller to move the mirror pole up. 64 to 73 deg over tt, slow and fast.
+   smaller to move the mirror pole up. 64 to 73 deg over tt, slow and fast
+   on the block; 58 to 66 deg on the whole macro with all three loops closed
+   (bench stab, worst of bypass on and off).
 2. **The bias sat about 10 % low for over 2 ms after a start-up kick.** Cause:
    while VB is pulled down, MP11 drives VP up toward VDD, and the Miller loop
    slews it back only at I_tail/Cm (1 to 2 mV/us). Fix: a small diode clamp
@@ -93,10 +97,16 @@ the schematic; nothing here is from a drawn layout yet.
 12. **A Schmitt trigger and a 54 fF cap on the start-up's sense node** drew 2
    to 4 uA of crowbar current and fired about 100 mV late on a 1 V/ms ramp.
    Fix: a second ratioed stage (MN4/MP5) instead, no cap on the sense node.
-13. **Open: the start-up fires from an enable edge or a supply ramp only.**
-   Its sense load is a copy of the core's mirror, so a core that collapses to
-   zero current while enabled leaves the sense node to leakage (signoff/pending,
-   startup-collapse).
+13. **Open: a core that collapses while enabled does not recover.** The
+   start-up fires from an enable edge (its preset) or a supply ramp, and then
+   senses VREF_RAW only; its sense load is a copy of the core's mirror, so it
+   reads 'released' once the mirror is off. A scratch run at tt (not a CI
+   bench) held VB at VDD for 0.5 ms through a bench switch while enabled:
+   VREF_RAW sagged only to 0.944 V (the stack's current falls exponentially
+   with its voltage), stayed above the start-up's falling threshold, and was
+   still drifting, at 0.921 V, 7.4 ms after the release, as the OTA slews VB
+   back on a starved tail. Cause: nothing in the start-up senses the bias
+   current itself. Fix not built (signoff/pending, startup-collapse).
 
 ## Benches
 
@@ -124,3 +134,15 @@ the schematic; nothing here is from a drawn layout yet.
    starts and settles now gets the run's length after the ramp as its
    start-up time, a lower bound that fails the 2 ms row (review R5), and no
    other figure.
+
+## Crossings run outside CI
+
+Each block bench and the iq and ramp_fast benches were run once with
+`signoff sim signoff/burl.toml BENCH --corner slow --at vdd=3.6` (ss, 3.6 V,
+0 C) and `--corner fast --at vdd=2.0` (ff, 2.0 V, 70 C), on the schematic.
+All worked; nothing failed there. The figures that move most: the start-up's
+rising threshold is 0.95 V at ss and 3.6 V (VREF_RAW 1.00 V there, a 50 mV
+margin) and 0.63 V at ff and 2.0 V; the level shifter's rising edge takes
+58 ns at ff and 2.0 V; ramp_fast starts in 0.61 ms (ss, 3.6 V) and 0.68 ms
+(ff, 2.0 V); iq is 118 nA and 163 nA there. Not run: sf, fs, and res bcs
+with ss (signoff/pending, crossings).
