@@ -22,7 +22,7 @@ RENLB enlb_s enlb 1k
 VREFS vref_s 0 PWL(0 1.0 3m 1.0 3.02m 0.9 4m 0.9 4.02m 1.1 5m 1.1)
 RREF vref_s vref_raw 1k
 
-XDUT vdd 0 enh enlb vb vn vref_raw burl_bias
+XDUT vdd 0 enh enlb vb vn vref_raw vp burl_bias
 
 * bench-only load on VB: the four stack legs MP16-MP19 (same unit as MP10), drains held at 1 V
 XL1 vld vb vddleg vddleg sg13_hv_pmos w=4u l=4u
@@ -41,7 +41,7 @@ VBPULL vbpull 0 {vdd-1.0}
 .model swkick sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
-save v(vb) v(vn) v(xdut.vp) v(xdut.s7) i(vdd) i(vld)
+save v(vb) v(vn) v(vp) v(xdut.s7) i(vdd) i(vld)
 + @n.xdut.xm5.nsg13_hv_nmos[ids] @n.xdut.xota.xm0.nsg13_hv_nmos[ids]
 + @n.xdut.xm6a.nsg13_hv_nmos[ids] @n.xdut.xm6b.nsg13_hv_nmos[ids]
 + @n.xdut.xm6c.nsg13_hv_nmos[ids] @n.xdut.xm6d.nsg13_hv_nmos[ids]
@@ -53,7 +53,7 @@ tran 5u 5m 0 5u
 let ib5 = @n.xdut.xm5.nsg13_hv_nmos[ids]
 let ib6 = @n.xdut.xm6a.nsg13_hv_nmos[ids] + @n.xdut.xm6b.nsg13_hv_nmos[ids] + @n.xdut.xm6c.nsg13_hv_nmos[ids] + @n.xdut.xm6d.nsg13_hv_nmos[ids] + @n.xdut.xm6e.nsg13_hv_nmos[ids] + @n.xdut.xm6f.nsg13_hv_nmos[ids] + @n.xdut.xm6g.nsg13_hv_nmos[ids] + @n.xdut.xm6h.nsg13_hv_nmos[ids]
 let itl = @n.xdut.xota.xm0.nsg13_hv_nmos[ids]
-let vpn = v(xdut.vp) - v(vn)
+let vpn = v(vp) - v(vn)
 let idd = -i(vdd)
 let ileg = i(vld)/4
 * sentinels: a failed meas leaves these and prints nothing

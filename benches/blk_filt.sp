@@ -77,11 +77,11 @@ setplot noise3
 let psd = onoise_spectrum^2
 set s_psd = "$&psd"
 save v(outb) v(outf) v(outi) i(Vddi)
-tran 10n 1200u 0 0.5u
+tran 10n 2000u 0 0.5u
 meas tran v10 find v(outb) at=9u > /dev/null
 meas tran t10 when v(outb)=0.1 rise=1 > /dev/null
 meas tran t90 when v(outb)=0.9 rise=1 > /dev/null
-meas tran vend find v(outb) at=1199u > /dev/null
+meas tran vend find v(outb) at=1999u > /dev/null
 meas tran vfb find v(outf) at=19.9u > /dev/null
 meas tran vfa find v(outf) at=21u > /dev/null
 meas tran voff find v(outi) at=25u > /dev/null

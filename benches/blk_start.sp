@@ -1,5 +1,8 @@
 blk_start: burl_start against a bench stand-in for the core
 .include spice/burl_start.spice
+* a 1e15 ohm shunt on every node: the stand-in leaves nodes that only
+* leakage defines, where the timestep otherwise collapses on an edge
+.option rshunt=1e15
 * ---- bench-only stand-in for the core, seen from the start-up's pins ----
 * VB: 6 pF to VDD, 1 pF Miller (to an AC ground), the core's off switch
 * (burl_bias MP1), and the OTA's output: a weak 3 nA pull-up to VDD; once
@@ -28,23 +31,29 @@ Ven ens 0 pwl(0 0 50u 0 50.1u {vdd} 2.6m {vdd} 2.6001m 0)
 Venb enbs 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0 2.6m 0 2.6001m {vdd})
 Ren ens enh 1k
 Renb enbs enhb 1k
+* VDDL, and the same enable on VDDL (the macro's EN_CORE pin)
+Vddl vddl 0 {vddl}
+Venl enls 0 pwl(0 0 50u 0 50.1u {vddl} 2.6m {vddl} 2.6001m 0)
+Renl enls enl 1k
 * VREF_RAW: 0 while the start-up pulls, slow ramp to 1.0 V (200-700 us),
 * hold, fall to 0.5 V (1.5-2.0 ms) to show the re-trigger, then 0 when off
 Vref vrs 0 pwl(0 0 200u 0 700u 1.0 1.5m 1.0 2.0m 0.5 2.6m 0.5 2.61m 0)
 Rref vrs vref_raw 1k
 XC1 vdd enh vb vn vref_raw core_standin
-* the start-up, loaded by the filter's SUA TG gates
-XSU vddsu 0 enh enhb vref_raw vb vn sua suab burl_start
+* the start-up, loaded by the filter's SUA TG gates; its VP pin sees VN (the
+* clamp loop balanced) and its VREF pin VREF_RAW (the filter charged)
+XSU vddsu vddl 0 enh enhb enl vref_raw vref_raw vn vb vn sua suab burl_start
 Csua sua 0 10f
 Csuab suab 0 10f
 * ---- case 2: slow supply ramp (1 ms) with the enable already high ----
 Vdd2 vdd2 0 pwl(0 0 1m {vdd})
 Ren2 vdd2 enh2 1k
 Renb2 enhb2 0 1k
+Venl2 enl2 0 {vddl}
 Vref2 vrs2 0 pwl(0 0 1.2m 0 1.3m 1.0)
 Rref2 vrs2 vref2 1k
 XC2 vdd2 enh2 vb2 vn2 vref2 core_standin
-XSU2 vdd2 0 enh2 enhb2 vref2 vb2 vn2 sua2 suab2 burl_start
+XSU2 vdd2 vddl 0 enh2 enhb2 enl2 vref2 vref2 vn2 vb2 vn2 sua2 suab2 burl_start
 Csua2 sua2 0 10f
 Csuab2 suab2 0 10f
 * ---- case 3: re-enable while the core is still discharging: off for 10 us
@@ -54,10 +63,12 @@ Ven3 ens3 0 pwl(0 0 50u 0 50.1u {vdd} 1m {vdd} 1.0001m 0 1.01m 0 1.0101m {vdd})
 Venb3 enbs3 0 pwl(0 0 10u {vdd} 50u {vdd} 50.1u 0 1m 0 1.0001m {vdd} 1.01m {vdd} 1.0101m 0)
 Ren3 ens3 enh3 1k
 Renb3 enbs3 enhb3 1k
+Venl3 enls3 0 pwl(0 0 50u 0 50.1u {vddl} 1m {vddl} 1.0001m 0 1.01m 0 1.0101m {vddl})
+Renl3 enls3 enl3 1k
 Vref3 vrs3 0 pwl(0 0 200u 0 300u 1.0 1m 1.0 1.02m 0 1.1m 0 1.2m 1.0)
 Rref3 vrs3 vref3 1k
 XC3 vdd3 enh3 vb3 vn3 vref3 core_standin
-XSU3 vdd3 0 enh3 enhb3 vref3 vb3 vn3 sua3 suab3 burl_start
+XSU3 vdd3 vddl 0 enh3 enhb3 enl3 vref3 vref3 vn3 vb3 vn3 sua3 suab3 burl_start
 Csua3 sua3 0 10f
 Csuab3 suab3 0 10f
 .control

@@ -1,15 +1,15 @@
-BURL iq: supply current on, settled, with the bias figures of review R2
+BURL iq: supply current on, settled
 * Also the mc bench (signoff's fixed-seed samples, each a fresh run).
-* EN_CORE and BYP come as 1.2 V logic through 1 kOhm with 20 ns edges, in the
+* EN_CORE and BYP come as 1.2 V logic through the kit's sg13g2_buf_1 on VDDL, in the
 * sequencer's order: both rise at 50 us, BYP falls 48 sleep-clock cycles later.
 .include spice/burl.spice
 * supplies rise from 0 in 20 us (the run starts from the all-zero state)
 vdd vdd 0 pwl(0 0 20u {vdd})
 vddl vddl 0 pwl(0 0 20u {vddl})
 ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
-ren ens en_core 1k
+xben en_core ens vddl 0 sg13g2_buf_1
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
-rbyp byps byp 1k
+xbbyp byp byps vddl 0 sg13g2_buf_1
 * the macro's logic pins with their route, 10 fF each
 cen en_core 0 10f
 cbyp byp 0 10f
@@ -19,12 +19,11 @@ cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.vref_raw) v(xdut.xcore.xbias.s7) i(vdd) @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
-tran 2u 5m
+save v(vref) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+tran 2u 4m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
-let s7 = v(xdut.xcore.xbias.s7)
-let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
-wrdata iq.dat vref vref_raw s7 ib5 i(vdd)
+let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+wrdata iq.dat vref vref_raw icopy i(vdd)
 .endc
 .end

@@ -18,13 +18,15 @@ Usage: python3 benches/post.py BENCH [RUN_FOLDER]
 import cmath
 import math
 import os
+import struct
 import sys
 
 ALIVE_VREF = (0.85, 1.15)      # V, VREF_RAW of a live core
-ALIVE_IB = (10e-9, 60e-9)      # A, MN5 branch of a live core
+ALIVE_COPY = (1.5e-9, 9e-9)    # A, the start-up's mirror copy MP3 in a live core
 WINDOW = 0.5e-3                # s, settled value: mean over the run's last 0.5 ms
 DRIFT_MAX = 0.0005             # share, VREF may move at most 0.05 % over that window
 CLOCK_PERIOD = 1.0 / 32768.0   # s, the sleep clock
+VDD_MIN = 2.0                  # V, the lowest supply: ramp start-up times count from here
 
 
 class BenchError(Exception):
@@ -180,30 +182,32 @@ def settled(t, v, label="VREF"):
     return final
 
 
-def check_alive(vref_raw, ib):
-    """Review R4: a figure only from a live core."""
+def check_alive(vref_raw, icopy):
+    """Review R4: a figure only from a live core. The mirror's current is seen
+    through the start-up's copy MP3 (0.13 to 0.17 of the bias current over
+    the corners), since the drawn core's devices have no fixed names."""
     if not ALIVE_VREF[0] <= vref_raw <= ALIVE_VREF[1]:
         raise BenchError("core dead: VREF_RAW %.4f V outside %.2f..%.2f V"
                          % (vref_raw, ALIVE_VREF[0], ALIVE_VREF[1]))
-    if not ALIVE_IB[0] <= ib <= ALIVE_IB[1]:
-        raise BenchError("core dead: MN5 branch %.3g nA outside %.0f..%.0f nA"
-                         % (ib * 1e9, ALIVE_IB[0] * 1e9, ALIVE_IB[1] * 1e9))
+    if not ALIVE_COPY[0] <= icopy <= ALIVE_COPY[1]:
+        raise BenchError("core dead: mirror copy %.3g nA outside %.1f..%.0f nA"
+                         % (icopy * 1e9, ALIVE_COPY[0] * 1e9, ALIVE_COPY[1] * 1e9))
 
 
 def alive_window(cols, t1=None):
-    """Aliveness from a transient: means of columns vref_raw and ib5 over the
-    0.5 ms that end at t1 (default: the run's end)."""
+    """Aliveness from a transient: means of columns vref_raw and icopy over
+    the 0.5 ms that end at t1 (default: the run's end)."""
     t = column(cols, "time")
     t1 = t[-1] if t1 is None else t1
     vr = mean_window(t, column(cols, "vref_raw"), t1 - WINDOW, t1)
-    ib = mean_window(t, [abs(x) for x in column(cols, "ib5")], t1 - WINDOW, t1)
-    check_alive(vr, ib)
-    return vr, ib
+    icopy = mean_window(t, [abs(x) for x in column(cols, "icopy")], t1 - WINDOW, t1)
+    check_alive(vr, icopy)
+    return vr, icopy
 
 
 def alive_op(cols):
     """Aliveness from an operating point table (one row)."""
-    check_alive(column(cols, "vref_raw")[0], abs(column(cols, "ib5")[0]))
+    check_alive(column(cols, "vref_raw")[0], abs(column(cols, "icopy")[0]))
 
 
 def box_tc_ppm(temps, values):
@@ -278,6 +282,124 @@ def phase_margin(freq, loop):
     raise BenchError("loop gain never falls through 1 below %.3g Hz" % freq[-1])
 
 
+# ---- netlists and raw files -----------------------------------------------------
+
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def read_subckts(path):
+    """Subcircuits of a SPICE file: {name: (ports, [element words])}, all
+    lower case, continuation lines joined and comments dropped."""
+    if not os.path.isfile(path):
+        raise BenchError("missing netlist %s" % path)
+    subckts, current, lines = {}, None, []
+    with open(path) as fh:
+        for raw in fh:
+            line = raw.split("$")[0].split(";")[0].rstrip().lower()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = words[1]
+            subckts[current] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            subckts[current][1].append(words)
+    return subckts
+
+
+def instance_nodes(words):
+    """Nodes and model of an X line (parameters dropped)."""
+    nodes = [w for w in words[1:] if "=" not in w]
+    return nodes[:-1], nodes[-1]
+
+
+def flat_mos(subckts, cell, prefix, nodes):
+    """Every MOS below an instance of 'cell' at hierarchical 'prefix', whose
+    ports connect to 'nodes' (flat names). Returns [(path, d, g, s, b)] with
+    the flat node names that ngspice gives."""
+    ports, body = subckts[cell]
+    if len(ports) != len(nodes):
+        raise BenchError("%s: %d nodes for %d ports of %s" % (prefix, len(nodes), len(ports), cell))
+    net = dict(zip(ports, nodes))
+
+    def flat(node):
+        if node in net:
+            return net[node]
+        return node if node in ("0", "gnd") else prefix + "." + node
+
+    out = []
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        inner, model = instance_nodes(words)
+        path = prefix + "." + words[0]
+        if model in MOS_MODELS:
+            if len(inner) != 4:
+                raise BenchError("%s: a MOS with %d nodes" % (path, len(inner)))
+            out.append((path,) + tuple(flat(n) for n in inner))
+        elif model in subckts:
+            out += flat_mos(subckts, model, path, [flat(n) for n in inner])
+    return out
+
+
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file: {name: [values]}."""
+    if not os.path.isfile(path):
+        raise BenchError("missing raw file %s" % path)
+    with open(path, "rb") as fh:
+        data = fh.read()
+    mark = data.find(b"Binary:\n")
+    if mark < 0:
+        raise BenchError("%s is not a binary raw file" % path)
+    head = data[:mark].decode("latin-1").splitlines()
+    try:
+        nvars = int(next(l for l in head if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in head if l.startswith("No. Points:")).split(":")[1])
+        flags = next(l for l in head if l.startswith("Flags:")).split(":")[1]
+        start = head.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise BenchError("%s has no readable header" % path)
+    if "complex" in flags:
+        raise BenchError("%s holds complex data" % path)
+    names = [head[start + k].split()[1].lower() for k in range(nvars)]
+    body = data[mark + len(b"Binary:\n"):]
+    if len(body) < 8 * nvars * npts:
+        raise BenchError("%s is cut short" % path)
+    values = struct.unpack("<%dd" % (nvars * npts), body[:8 * nvars * npts])
+    return {n: list(values[k::nvars]) for k, n in enumerate(names)}
+
+
+def node_wave(raw, node, length):
+    if node in ("0", "gnd"):
+        return [0.0] * length
+    for key in (node, "v(%s)" % node):
+        if key in raw:
+            return raw[key]
+    raise BenchError("node %s is not in the raw file" % node)
+
+
+def worst_gate_voltage(devices, raw):
+    """Largest |VGS|, |VGD| or |VGB| of any device at any time: (volts,
+    device, terminal)."""
+    length = len(raw["time"])
+    worst = (0.0, None, None)
+    for path, d, g, s, b in devices:
+        vg = node_wave(raw, g, length)
+        for label, node in (("source", s), ("drain", d), ("bulk", b)):
+            other = node_wave(raw, node, length)
+            peak = max(abs(x - y) for x, y in zip(vg, other))
+            if peak > worst[0]:
+                worst = (peak, path, label)
+    return worst
+
+
 # ---- benches ------------------------------------------------------------------
 
 def emit(name, value):
@@ -287,14 +409,12 @@ def emit(name, value):
 def bench_iq(d):
     cols = read_table(os.path.join(d, "iq.dat"))
     t = column(cols, "time")
-    vr, ib = alive_window(cols)
+    alive_window(cols)
     t0 = t[-1] - WINDOW
     vref = settled(t, column(cols, "vref"))
     iq = -mean_window(t, column(cols, "i(vdd)"), t0, t[-1])
     emit("vref_v", vref)
     emit("iq_na", iq * 1e9)
-    emit("ib_na", ib * 1e9)
-    emit("vds7_mv", mean_window(t, column(cols, "s7"), t0, t[-1]) * 1e3)
 
 
 def bench_ioff(d):
@@ -368,6 +488,16 @@ def bench_stab(d):
     emit("pm_deg", min(pms))
 
 
+def supply_valid_time(t, vdd):
+    """First time at which VDD reaches the lowest supply (review R10: the
+    ramp benches count their start-up time from there). A ramp that ends
+    exactly at 2.0 V counts from 1 mV below it."""
+    for tk, vk in zip(t, vdd):
+        if vk >= VDD_MIN - 1e-3:
+            return tk
+    raise BenchError("VDD never reaches %.2f V" % VDD_MIN)
+
+
 def bench_ramp(d):
     cols = read_table(os.path.join(d, "ramp.dat"))
     t = column(cols, "time")
@@ -376,22 +506,23 @@ def bench_ramp(d):
         raise BenchError("run ends %.3g ms after the ramp; at least 3 ms needed"
                          % ((t[-1] - t_ramp) * 1e3))
     v, sua, vdd = column(cols, "vref"), column(cols, "sua"), column(cols, "vdd")
+    t_valid = supply_valid_time(t, vdd)
     try:
         alive_window(cols)
         final = settled(t, v)
-        t_set = settle_time(t, v, final, 0.01, t_ramp)
+        t_set = settle_time(t, v, final, 0.01, t_valid)
         fires = count_firings(sua, vdd)
         if fires < 1:
             raise BenchError("the start-up never fired")
     except BenchError as err:
         # Review R5: a start-up that never happens, or a VREF that never
         # settles, fails the row. The only figure is then a lower bound on
-        # the start-up time, the run's length after the ramp (over 3 ms),
-        # which no limit of 2 ms can pass; no other figure is printed.
+        # the start-up time, the run's length after VDD passed 2.0 V (over
+        # 3 ms), which no limit of 2 ms can pass; no other figure is printed.
         print("post: the macro did not start and settle within the run: %s" % err)
-        emit("t_start_ms", (t[-1] - t_ramp) * 1e3)
+        emit("t_start_ms", (t[-1] - t_valid) * 1e3)
         return
-    emit("t_start_ms", (t_set - t_ramp) * 1e3)
+    emit("t_start_ms", (t_set - t_valid) * 1e3)
     emit("vref_v", final)
     emit("startup_fires", fires)
 
@@ -415,16 +546,26 @@ def bench_wake(d):
     emit("vref_v", final)
     emit("err_pct", abs(at_ready - final) / final * 100)
     emit("ready_cycles", (rdy[0] - e0[0]) / CLOCK_PERIOD)
-    # worst gate-oxide voltage: bounded by the widest span between any two
-    # nets of the macro at one instant (every gate sits between two of them)
-    nets = [n for n in cols if n.startswith("ox_")]
-    if len(nets) < 2:
-        raise BenchError("no ox_ nets to bound the gate-oxide voltage")
-    span = max(max(cols[n][k] for n in nets) - min(cols[n][k] for n in nets)
-               for k in range(len(t)))
-    emit("vox_max_v", span)
-    emit("vox_over_vdd", span / max(column(cols, "ox_vdd")))
-    emit("venlb_max_v", max(column(cols, "ox_enlb")))
+    # worst gate-oxide voltage: every MOS of the macro as simulated, from
+    # the run's netlist, against every node of the run (review R12)
+    subckts = read_subckts(os.path.join(d, "cells.spice"))
+    subckts.update(read_subckts(os.path.join(d, "run.sp")))
+    top = [w for w in (l.lower().split() for l in open(os.path.join(d, "run.sp")))
+           if w and w[0] == "xdut"]
+    if len(top) != 1 or "burl" not in subckts:
+        raise BenchError("no single xdut instance of burl in run.sp")
+    inner, model = instance_nodes(top[0])
+    devices = flat_mos(subckts, model, "xdut", inner)
+    if len(devices) < 100:
+        raise BenchError("only %d MOS found in the macro" % len(devices))
+    raw = read_raw(os.path.join(d, "wake.raw"))
+    vox, device, terminal = worst_gate_voltage(devices, raw)
+    vdd_max = max(node_wave(raw, "vdd", len(raw["time"])))
+    print("post: worst gate voltage %.4f V, %s gate to %s, over %d MOS"
+          % (vox, device, terminal, len(devices)))
+    emit("vox_max_v", vox)
+    emit("vox_over_vdd", vox / vdd_max)
+    emit("venlb_max_v", max(column(cols, "venlb")))
 
 
 def bench_novddl(d):
@@ -447,11 +588,40 @@ def bench_novddl(d):
             emit("vref_late_v", settled(t, column(cols, "vref")))
 
 
+def bench_anystate(d):
+    names = sorted((f for f in os.listdir(d)
+                    if f.startswith("anystate_") and f.endswith(".dat")),
+                   key=lambda f: int(f[9:-4]))
+    if not names:
+        raise BenchError("no anystate_*.dat tables in %s" % d)
+    worst = 0.0
+    for f in names:
+        cols = read_table(os.path.join(d, f))
+        t = column(cols, "time")
+        v = column(cols, "vref")
+        t_free = column(cols, "t_release")[0]
+        if t[-1] - t_free < 3e-3:
+            raise BenchError("%s ends %.3g ms after the release; at least 3 ms needed"
+                             % (f, (t[-1] - t_free) * 1e3))
+        try:
+            alive_window(cols)
+            final = settled(t, v)
+            t_rec = settle_time(t, v, final, 0.01, t_free) - t_free
+        except BenchError as err:
+            # a state that never recovers gets the run's length after the
+            # release, a lower bound that fails the 2 ms row
+            print("post: %s did not recover and settle: %s" % (f, err))
+            t_rec = t[-1] - t_free
+        print("post: %s recovers in %.3f ms" % (f, t_rec * 1e3))
+        worst = max(worst, t_rec)
+    emit("t_recover_ms", worst * 1e3)
+
+
 BENCHES = {
     "iq": bench_iq, "mc": bench_iq, "ioff": bench_ioff, "tc": bench_tc,
     "psrr": bench_psrr, "noise": bench_noise, "stab": bench_stab,
     "ramp_fast": bench_ramp, "ramp_slow": bench_ramp, "wake": bench_wake,
-    "ramp_novddl": bench_novddl,
+    "ramp_novddl": bench_novddl, "anystate": bench_anystate,
 }
 
 

@@ -17,8 +17,8 @@ set wr_vecnames
 optran 0 0 0 5u 8m 20u
 op
 let vref_raw = v(xdut.vref_raw)
-let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
-wrdata psrr_op.dat vref_raw ib5
+let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+wrdata psrr_op.dat vref_raw icopy
 ac dec 10 0.01 100k
 let vref = v(vref)
 wrdata psrr.dat vref

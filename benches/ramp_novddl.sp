@@ -8,7 +8,7 @@ BURL ramp_novddl: VDD comes up while VDDL is absent, or 1 ms late (review R3)
 .param tvddl=1.01m
 vdd vdd 0 pwl(0 0 10u {vdd})
 vddl vddl 0 pwl(0 0 {tvddl} 0 {tvddl+10u} {vddl})
-ren vddl en_core 1k
+xben en_core vddl vddl 0 sg13g2_buf_1
 vbyp byp 0 0
 * the macro's logic pins with their route, 10 fF each
 cen en_core 0 10f
@@ -18,7 +18,7 @@ cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.vref_raw) v(xdut.enh) i(vdd) @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+save v(vref) v(xdut.vref_raw) v(xdut.enh) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 * case absent: VDDL never rises within the run
 alterparam tvddl=10
 reset
@@ -34,9 +34,9 @@ tran 2u 5.1m
 let enh = v(xdut.enh)
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
-let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 let t_vddl = 0*time + 1.01m
 let t_quiet = 0*time + 0.3m
-wrdata novddl_late.dat enh i(vdd) vref vref_raw ib5 t_vddl t_quiet
+wrdata novddl_late.dat enh i(vdd) vref vref_raw icopy t_vddl t_quiet
 .endc
 .end

@@ -32,8 +32,8 @@ foreach bypon 0 1
   optran 0 0 0 5u 8m 20u
   op
   let vref_raw = v(xdut.vref_raw)
-  let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
-  wrdata stab_{$state}_op.dat vref_raw ib5
+  let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+  wrdata stab_{$state}_op.dat vref_raw icopy
   alter @vi[acmag]=1
   alter @ii[acmag]=0
   ac dec 20 1m 10meg

@@ -35,31 +35,18 @@ cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+set filetype=binary
+save all @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 tran 2u 5.3m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
-let ib5 = @n.xdut.xcore.xbias.xm5.nsg13_hv_nmos[ids]
+let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 let en_core = v(en_core)
 let ready = v(ready)
 let vddl_final = 0*time + vecmax(v(vddl))
-* every net of the macro, to bound the worst gate-oxide voltage (review R7)
-let ox_vss = 0*time
-let ox_vdd = v(vdd)
-let ox_vddl = v(vddl)
-let ox_en_core = v(en_core)
-let ox_byp = v(byp)
-let ox_vref = v(vref)
-let ox_enh = v(xdut.enh)
-let ox_enhb = v(xdut.enhb)
-let ox_enlb = v(xdut.enlb)
-let ox_byph = v(xdut.byph)
-let ox_byphb = v(xdut.byphb)
-let ox_bypl = v(xdut.bypl)
-let ox_vb = v(xdut.vb)
-let ox_vn = v(xdut.vn)
-let ox_vref_raw = v(xdut.vref_raw)
-let ox_sua = v(xdut.sua)
-let ox_suab = v(xdut.suab)
-wrdata wake.dat vref vref_raw ib5 en_core ready vddl_final ox_vss ox_vdd ox_vddl ox_en_core ox_byp ox_vref ox_enh ox_enhb ox_enlb ox_byph ox_byphb ox_bypl ox_vb ox_vn ox_vref_raw ox_sua ox_suab
+let venlb = v(xdut.enlb)
+wrdata wake.dat vref vref_raw icopy en_core ready vddl_final venlb
+* every node, for the gate voltages of every device (review R12)
+write wake.raw
 .endc
 .end

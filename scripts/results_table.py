@@ -7,14 +7,20 @@ limit, figure at tt, slow and fast, and where it comes from. Usage:
 
   python3 scripts/results_table.py build/signoff/burl/spec/values.csv RUN_NAME
 
-A row with no value at a corner prints 'not measured'; a row that the run
-does not judge at a corner prints a dash.
+Where a row has several values at a corner (mismatch samples, supplies or
+held states), the worst against its limit is printed; a two-sided row
+prints its highest. A row with no value at a corner prints 'not measured'; a
+row that the run does not judge at a corner prints a dash.
 """
 import csv
 import sys
 import tomllib
 
 CORNERS = ("tt", "slow", "fast")
+
+# benches that simulate schematics only: the loop-break copy of the core and
+# the block benches; every other bench runs the extracted core in the macro
+SCHEMATIC_BENCHES = {"stab", "blk_bias", "blk_stack", "blk_start", "blk_filt", "blk_ls"}
 
 
 def rows_of(paths):
@@ -39,27 +45,38 @@ def limit_text(row):
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: results_table.py VALUES.csv RUN_NAME")
+    rows = rows_of(["signoff/burl.limits.toml", "signoff/burl.toml"])
+    sense = {row["name"]: (-1 if "min" in row and "max" not in row else 1) for row in rows}
+    # keep the worst value of a row at a corner (samples, supplies, states)
     values = {}
     with open(argv[1]) as fh:
         for rec in csv.DictReader(fh):
             corner = rec["where"].split(",")[0].split()[0]
-            values[(rec["row"], corner)] = (float(rec["value"]), rec["netlist"])
-    rows = rows_of(["signoff/burl.limits.toml", "signoff/burl.toml"])
+            key = (rec["row"], corner)
+            v = float(rec["value"])
+            old = values.get(key)
+            if old is None or sense.get(rec["row"], 1) * v > sense.get(rec["row"], 1) * old[0]:
+                values[key] = (v, rec["netlist"])
     print("| row | limit | tt | slow | fast | from |")
     print("|---|---|---|---|---|---|")
     for row in rows:
         corners = row.get("corners", list(CORNERS))
-        cells, source = [], set()
+        cells, measured = [], False
         for c in CORNERS:
             if c not in corners:
                 cells.append("-")
             elif (row["name"], c) in values:
-                v, netlist = values[(row["name"], c)]
-                cells.append("%.4g" % v)
-                source.add(netlist)
+                cells.append("%.4g" % values[(row["name"], c)][0])
+                measured = True
             else:
                 cells.append("not measured")
-        where = ", ".join(sorted(source)) if source else "not built"
+        bench = row["figure"].split(".")[0]
+        if not measured:
+            where = "not built"
+        elif bench in SCHEMATIC_BENCHES:
+            where = "schematic"
+        else:
+            where = "extracted core"
         print("| %s | %s | %s | %s |" % (row["name"], limit_text(row), " | ".join(cells),
                                         "%s, %s" % (where, argv[2])))
 

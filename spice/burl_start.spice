@@ -1,53 +1,36 @@
-* burl_start: dual-output start-up of the BURL core.
-* Ports: VDD VSS ENH ENHB VREF_RAW VB VN SUA SUAB
-*   VDD      macro supply, 2.0 to 3.6 V
-*   VSS      ground
-*   ENH      enable at VDD level (en level shifter's Y), high while on
-*   ENHB     its inverse at VDD level (the shifter's YB), low while on
-*   VREF_RAW the core's output; sensed by one gate only (MN2)
-*   VB       the core's PMOS mirror gate: pulled down while the start-up is active
-*   VN       MN5's diode node: pulled up while the start-up is active
-*   SUA      start-up active, VDD level: high while it pulls (closes the filter's second bypass)
-*   SUAB     its inverse
-* Sense: X is a ratioed node between MP3, about 1/10 of the core's unit
-*   mirror PMOS (gate VB), and MN2, a 30 um long NMOS gated by VREF_RAW.
-*   X high (VREF_RAW low) requests the pull. MN4/MP5 form a second ratioed
-*   stage (gain, and no crowbar beyond MP5's nA), Y low = pull.
-* Hysteresis comes from the pull itself: while pulling, the clamp sets VB so
-*   that each core unit carries 1/4 of the sink (2 to 10x I_B), so MP3
-*   carries 2 to 10x its released current and VREF_RAW must pass the rising
-*   threshold (0.85 V at typical) for MN2 to win. Once released VB returns to
-*   its live level, MP3 drops to about 2.5 nA and VREF_RAW must fall to the
-*   falling threshold (0.63 V at typical) to fire again. Since VB can only
-*   rise after a release, MP3's current only falls and a release cannot
-*   undo itself (no chatter, review R8).
-* SUA = NOR(Y, ENHB, not ENH): the pull needs ENH high and ENHB low (review
-*   R3); off means SUA low, SUAB high.
-* Pulls: VB through MN10 (a 120 um long NMOS gated by SUA, 0.22 uA at 2.0 V,
-*   1.0 uA at 3.6 V) into the diode MP10 (four core units, switched onto VB
-*   by MP11), so the legs' VSG stops at 0.65 to 0.85 V, far from full VDD
-*   (review R7). VN through the 40 um long PMOS string MP12/MP13 (0.21 uA at
-*   2.0 V, 0.93 uA at 3.6 V) into MN5.
-* Off: MP4 presets X high while ENH is low, so an enable fires at once from
-*   any state (VB at VDD and zero current, a slow supply ramp with the enable
-*   high, or a re-enable while the core still discharges).
-* Budget: released, only MP3's copy of the bias flows (2.5 to 3 nA at every
-*   corner, aim 5 nA); off, leakage only (ENH low opens MN3, ENHB high MP2).
-.subckt burl_start VDD VSS ENH ENHB VREF_RAW VB VN SUA SUAB
-* local inverse of ENH (ENHB alone is not trusted, review R3)
+* burl_start: dual-output start-up
+.subckt burl_start VDD VDDL VSS ENH ENHB ENL VREF_RAW VREF VP VB VN SUA SUAB
+* local inverse of ENH
 XMP1 ENHN ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; small logic inverter, drives two gates
 XMN1 ENHN ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; small logic inverter
-* sense branch
+* VREF_RAW and balance sense
 XMP2 E1 ENHB VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; enable switch in series with the sense load, open while ENHB is high
 XMP3 X VB E1 VDD sg13_hv_pmos w=0.3u l=4u ; about 1/10 of the core's unit (4u/4u): 2.5 nA released, 2 to 10x that while VB is pulled
-XMN2A X VREF_RAW S0 VSS sg13_hv_nmos w=0.3u l=15u ; half of a 30 um long sense NMOS (W/L 0.01): 19 nA at VGS 0.8 V, MP3's pull-state current
-XMN2B S0 VREF_RAW S1 VSS sg13_hv_nmos w=0.3u l=15u ; other half of the sense NMOS
-XMN3 S1 ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; enable foot of the sense branch, open while ENH is low
+XMN2A X VREF_RAW S0 VSS sg13_hv_nmos w=0.3u l=7.5u ; segment 1 of 4 of a 30 um long sense NMOS (W/L 0.01): 19 nA at VGS 0.8 V, MP3's pull-state current
+XMN2B S0 VREF_RAW S0B VSS sg13_hv_nmos w=0.3u l=7.5u ; segment 2 of 4
+XMN2D S0B VREF S0C VSS sg13_hv_nmos w=0.3u l=7.5u ; segment 3 of 4, on VREF: a Cf left far under VREF_RAW (which drags VREF_RAW and the bias down) fires the pull too
+XMN2E S0C VREF S1 VSS sg13_hv_nmos w=0.3u l=7.5u ; segment 4 of 4, on VREF
+XMN2C S1 VP S4 VSS sg13_hv_nmos w=8u l=1u ; clamp balance: 8x a core unit's W/L at VGS = VP, so it limits the sense only once VP sits 140 mV or more under VN (clamp loop out of balance), and X rises
+XMN3 S4 ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; enable foot of the sense branch, open while ENH is low
 XMP4 X ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; preset: X high while off, so the next enable pulls at once
-* second ratioed stage: gain, so that X need only pass MN4's threshold, with
-* no crowbar current beyond MP5's copy of the bias (Y low while pulling)
+* second ratioed stage
 XMN4 Y X VSS VSS sg13_hv_nmos w=0.3u l=2u ; turns on as X rises past 0.5 V; sinks far more than MP5
 XMP5 Y VB E1 VDD sg13_hv_pmos w=0.3u l=4u ; load, as MP3: restores Y high once X is low; no current then
+* bias-current sense
+XMP6 Z VB E1 VDD sg13_hv_pmos w=8u l=4u ; two core units: 40 to 50 nA live, at least 2x the reference at every corner
+XMN6A Z VDDL S2A VSS sg13_hv_nmos w=0.3u l=10u ; reference sink, gate on VDDL: 0.05 nA at slow, 1.9 nA typical, 19 nA at fast
+XMN6B S2A VDDL S2B VSS sg13_hv_nmos w=0.3u l=10u ; sink segment 2 of 6 (the model holds to L 10 um)
+XMN6E S2B VDDL S2C VSS sg13_hv_nmos w=0.3u l=10u ; sink segment 3 of 6
+XMN6F S2C VDDL S2D VSS sg13_hv_nmos w=0.3u l=10u ; sink segment 4 of 6
+XMN6G S2D VDDL S2E VSS sg13_hv_nmos w=0.3u l=10u ; sink segment 5 of 6
+XMN6H S2E VDDL S3 VSS sg13_hv_nmos w=0.3u l=10u ; sink segment 6 of 6
+XMN6C S3 S3 S5 VSS sg13_hv_nmos w=2u l=1u ; diode under the sink: its VGS sets the sink's overdrive off VDDL
+XMN6S S5 ENL VSS VSS sg13_hv_nmos w=1u l=0.5u ; enable switch at the foot; the long gates stay still, so their channel charge never kicks the string
+XMN6D Z ENHN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; Z low while off, so the next enable pulls at once
+* ZB = not Z
+XMP7 ZB Z VDD VDD sg13_hv_pmos w=0.3u l=10u ; long inverter: Z moves at nA rates
+XMN7 ZB Z VSS VSS sg13_hv_nmos w=0.3u l=10u ; long inverter
+XMN4B Y ZB VSS VSS sg13_hv_nmos w=0.3u l=2u ; pull request from the current sense, as MN4
 * SUA = NOR(Y, ENHB, ENHN)
 XMP8 P1 ENHB VDD VDD sg13_hv_pmos w=1u l=0.5u ; series pull-up, ENHB low
 XMP9 P2 ENHN P1 VDD sg13_hv_pmos w=1u l=0.5u ; series pull-up, ENH high
@@ -55,20 +38,36 @@ XMP14 SUA Y P2 VDD sg13_hv_pmos w=0.5u l=2u ; series pull-up, pull requested; lo
 XMN8 SUA ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; SUA low while ENHB high
 XMN9 SUA ENHN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; SUA low while ENH low
 XMN14 SUA Y VSS VSS sg13_hv_nmos w=0.3u l=2u ; SUA low once released; long: little crowbar while Y slews
-* SUAB = not SUA; drives the filter TG's PMOS and the pull switches
-XMP15 SUAB SUA VDD VDD sg13_hv_pmos w=1u l=0.5u ; output inverter
-XMN15 SUAB SUA VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; output inverter
-* VB pull: current-limited sink (four 30 um segments gated by SUA) into a
-* diode-connected PMOS, so that VB stops 0.65 to 0.85 V below VDD
-XMN10A VB SUA Q1 VSS sg13_hv_nmos w=0.3u l=30u ; segment 1 of 4 of a 120 um long sink: 0.22 uA at 2.0 V, 1.0 uA at 3.6 V
-XMN10B Q1 SUA Q2 VSS sg13_hv_nmos w=0.3u l=30u ; segment 2 of 4
-XMN10C Q2 SUA Q3 VSS sg13_hv_nmos w=0.3u l=30u ; segment 3 of 4
-XMN10D Q3 SUA VSS VSS sg13_hv_nmos w=0.3u l=30u ; segment 4 of 4
+* SUAB = not SUA
+XMP15 SUAB SUA VDD VDD sg13_hv_pmos w=0.5u l=2u ; output inverter, long: slow edges on the switches and bypass gates it drives
+XMN15 SUAB SUA VSS VSS sg13_hv_nmos w=0.3u l=2u ; output inverter, long
+XCSUA SUA VSS cap_cmim w=8u l=8u ; 96 fF: the release, a regenerative edge, then takes hundreds of ns, not one
+XCSUAB SUAB VSS cap_cmim w=8u l=8u ; 96 fF, as on SUA
+* VB pull
+* The long limiters keep their gates on a rail and short switches do the
+* switching: a long channel's charge, dumped at once on a gate edge, drove
+* their inner nodes far beyond the rails.
+XMN10 VB SUA Q0 VSS sg13_hv_nmos w=1u l=0.5u ; pull switch, short: little charge on SUA's edges
+XMN10A Q0 VDD Q1 VSS sg13_hv_nmos w=0.3u l=10u ; segment 1 of 12 of a 120 um long limiter: 0.22 uA at 2.0 V, 1.0 uA at 3.6 V
+XMN10B Q1 VDD Q2 VSS sg13_hv_nmos w=0.3u l=10u ; segment 2 of 12
+XMN10C Q2 VDD Q3 VSS sg13_hv_nmos w=0.3u l=10u ; segment 3 of 12
+XMN10D Q3 VDD Q4 VSS sg13_hv_nmos w=0.3u l=10u ; segment 4 of 12
+XMN10E Q4 VDD Q5 VSS sg13_hv_nmos w=0.3u l=10u ; segment 5 of 12
+XMN10F Q5 VDD Q6 VSS sg13_hv_nmos w=0.3u l=10u ; segment 6 of 12
+XMN10G Q6 VDD Q7 VSS sg13_hv_nmos w=0.3u l=10u ; segment 7 of 12
+XMN10H Q7 VDD Q8 VSS sg13_hv_nmos w=0.3u l=10u ; segment 8 of 12
+XMN10I Q8 VDD Q9 VSS sg13_hv_nmos w=0.3u l=10u ; segment 9 of 12
+XMN10J Q9 VDD Q10 VSS sg13_hv_nmos w=0.3u l=10u ; segment 10 of 12
+XMN10K Q10 VDD Q11 VSS sg13_hv_nmos w=0.3u l=10u ; segment 11 of 12
+XMN10L Q11 VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ; segment 12 of 12
 XMP10 K VB VDD VDD sg13_hv_pmos w=16u l=4u ; clamp diode (via MP11), 4 core units: each leg then carries 1/4 of the sink, 55 to 250 nA (2 to 10x I_B)
 XMP11 VB SUAB K VDD sg13_hv_pmos w=1u l=0.5u ; closes the clamp diode onto VB while pulling; open when released
-* VN pull: long PMOS string gated by SUAB
-XMP12 R1 SUAB VDD VDD sg13_hv_pmos w=0.3u l=20u ; segment 1 of 2 of a 40 um long source: 0.21 uA at 2.0 V, 0.93 uA at 3.6 V (VN 0.69 V)
-XMP13 VN SUAB R1 VDD sg13_hv_pmos w=0.3u l=20u ; segment 2 of 2
+* VN pull
+XMP12A R1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u ; segment 1 of 4 of a 40 um long limiter: 0.21 uA at 2.0 V, 0.93 uA at 3.6 V (VN 0.69 V)
+XMP12B R2 VSS R1 VDD sg13_hv_pmos w=0.3u l=10u ; segment 2 of 4
+XMP12C R3 VSS R2 VDD sg13_hv_pmos w=0.3u l=10u ; segment 3 of 4
+XMP12D R4 VSS R3 VDD sg13_hv_pmos w=0.3u l=10u ; segment 4 of 4
+XMP13 VN SUAB R4 VDD sg13_hv_pmos w=1u l=0.5u ; pull switch, short
 * estimated wire loads
 Cw_ENHN ENHN VSS 2f ; estimated wire load
 Cw_E1 E1 VSS 1f ; estimated wire load
@@ -78,9 +77,7 @@ Cw_X X VSS 2f ; estimated wire load
 Cw_Y Y VSS 2f ; estimated wire load
 Cw_P1 P1 VSS 1f ; estimated wire load
 Cw_P2 P2 VSS 1f ; estimated wire load
-Cw_Q1 Q1 VSS 1f ; estimated wire load
-Cw_Q2 Q2 VSS 1f ; estimated wire load
-Cw_Q3 Q3 VSS 1f ; estimated wire load
+Cw_Q0 Q0 VSS 1f ; estimated wire load
 Cw_K K VSS 2f ; estimated wire load
 Cw_R1 R1 VSS 1f ; estimated wire load
 .ends burl_start

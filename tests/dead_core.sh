@@ -10,7 +10,7 @@ trap 'rm -rf "$work"' EXIT
 git -C "$root" ls-files -z | (cd "$root" && xargs -0 cp --parents -t "$work")
 cd "$work"
 patch -p1 -s < tests/faults/core_held_dead.patch
-grep -q '^XMP1 VB VSS VDD VDD' spice/burl_bias.spice || { echo "dead_core: the patch did not apply"; exit 1; }
+grep -q '^XCORE VDD VSS VSS ENLB' spice/burl.spice || { echo "dead_core: the patch did not apply"; exit 1; }
 make -s all
 status=0
 for pair in iq:iq_na noise:vn_uvrms; do

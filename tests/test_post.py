@@ -153,15 +153,15 @@ class Firings(unittest.TestCase):
 
 class Alive(unittest.TestCase):
     def test_live(self):
-        post.check_alive(1.0, 25e-9)
+        post.check_alive(1.0, 3.4e-9)
 
     def test_dead_voltage(self):
         for v in (0.0, 0.84, 1.16):
             with self.assertRaises(post.BenchError):
-                post.check_alive(v, 25e-9)
+                post.check_alive(v, 3.4e-9)
 
     def test_dead_current(self):
-        for i in (0.0, 9e-9, 61e-9):
+        for i in (0.0, 1.4e-9, 9.1e-9):
             with self.assertRaises(post.BenchError):
                 post.check_alive(1.0, i)
 
@@ -247,19 +247,18 @@ class Benches(unittest.TestCase):
             rc = post.main(["post.py", name, folder])
         return rc, out.getvalue()
 
-    def iq_table(self, folder, vref_raw, ib):
+    def iq_table(self, folder, vref_raw, icopy):
         t = [k * 1e-5 for k in range(501)]
         write_table(os.path.join(folder, "iq.dat"),
-                    ["time", "vref", "vref_raw", "s7", "ib5", "i(vdd)"],
-                    [(x, vref_raw, vref_raw, 0.054, ib, -150e-9) for x in t])
+                    ["time", "vref", "vref_raw", "icopy", "i(vdd)"],
+                    [(x, vref_raw, vref_raw, icopy, -150e-9) for x in t])
 
     def test_iq_live(self):
         with tempfile.TemporaryDirectory() as d:
-            self.iq_table(d, 1.0, 25e-9)
+            self.iq_table(d, 1.0, 3.4e-9)
             rc, out = self.run_bench("iq", d)
             self.assertEqual(rc, 0, out)
             self.assertIn("iq_na = 150", out)
-            self.assertIn("vds7_mv = 54", out)
 
     def test_iq_dead_core_prints_nothing(self):
         with tempfile.TemporaryDirectory() as d:
@@ -273,28 +272,46 @@ class Benches(unittest.TestCase):
         rows = []
         for x in t:
             vdd = min(x / 1e-3, 1.0) * 3.3
-            rows.append((x, vref(x), vref(x), 25e-9 if vref(x) > 0.5 else 0.0,
+            rows.append((x, vref(x), vref(x), 3.4e-9 if vref(x) > 0.5 else 0.0,
                          vdd if (sua_high and x < 1.2e-3) else 0.0, vdd, 1e-3))
         write_table(os.path.join(folder, "ramp.dat"),
-                    ["time", "vref", "vref_raw", "ib5", "sua", "vdd", "t_ramp_end"], rows)
+                    ["time", "vref", "vref_raw", "icopy", "sua", "vdd", "t_ramp_end"], rows)
 
     def test_ramp_start_time(self):
         # VREF rises as 1 - exp(-(t - 1 ms)/0.2 ms) after the ramp: within 1 %
-        # at 0.2 ms x ln 100 = 0.92 ms after the ramp
+        # at 0.2 ms x ln 100 = 0.92 ms after the ramp, counted from VDD
+        # passing 2.0 V at 2.0/3.3 ms: 0.92 + 0.394 = 1.315 ms
         with tempfile.TemporaryDirectory() as d:
             self.ramp_table(d, lambda x: 0.0 if x < 1e-3 else 1.0 - math.exp(-(x - 1e-3) / 2e-4))
             rc, out = self.run_bench("ramp_fast", d)
             self.assertEqual(rc, 0, out)
             figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
-            self.assertAlmostEqual(float(figs["t_start_ms"]), 0.921, delta=0.015)
+            self.assertAlmostEqual(float(figs["t_start_ms"]), 1.315, delta=0.015)
             self.assertEqual(figs["startup_fires"], "1")
+
+    def test_ramp_settled_before_ramp_end_is_not_zero(self):
+        # VREF already settled when the ramp ends (review R10): the time still
+        # counts from VDD passing 2.0 V (0.606 ms) to VREF within 1 % (0.8 ms)
+        with tempfile.TemporaryDirectory() as d:
+            self.ramp_table(d, lambda x: 0.0 if x < 0.8e-3 else 1.0)
+            rc, out = self.run_bench("ramp_fast", d)
+            self.assertEqual(rc, 0, out)
+            figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+            self.assertAlmostEqual(float(figs["t_start_ms"]), 0.194, delta=0.011)
+
+    def test_supply_valid_time(self):
+        t = [0.0, 1.0, 2.0, 3.0]
+        self.assertEqual(post.supply_valid_time(t, [0.0, 1.5, 2.5, 3.3]), 2.0)
+        self.assertEqual(post.supply_valid_time(t, [0.0, 1.0, 1.9995, 2.0]), 2.0)
+        with self.assertRaises(post.BenchError):
+            post.supply_valid_time(t, [0.0, 1.0, 1.5, 1.9])
 
     def test_ramp_never_started_fails_the_row(self):
         with tempfile.TemporaryDirectory() as d:
             self.ramp_table(d, lambda x: 0.0)
             rc, out = self.run_bench("ramp_fast", d)
             self.assertEqual(rc, 0, out)
-            self.assertIn("t_start_ms = 4", out)           # the run's 4 ms after the ramp
+            self.assertIn("t_start_ms = 4.39", out)        # the run's 4.39 ms after VDD passed 2.0 V
             self.assertNotIn("vref_v", out)
             self.assertNotIn("startup_fires", out)
 

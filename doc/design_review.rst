@@ -1,0 +1,142 @@
+BURL design review
+==================
+
+The plan was reviewed before the first circuit (R1 to R8), the first cut was
+reviewed on its schematic at every corner (R9 to R12), and the start-up
+change that R9 called for was reviewed from the specification and the changed
+plan alone before it was kept (R13 to R15). Each row gives the failing case,
+its severity, the fix or the reason for none, and the bench, row or test that
+covers it. Rows are judged by ``signoff run signoff/burl.toml`` and
+``signoff run signoff/burl_core.toml``; a row still missed stands in
+``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - Clamp loop with grounded caps only: VB and VP are both high-impedance
+       gain nodes, so no practical grounded cap reaches 45 deg, at any corner,
+       bypass on and off.
+     - high
+     - Miller cap_cmim from VB to VP across MP11 with an rhigh nulling
+       resistor, OTA tail at 1:16 of MN5, CDD from VB to VDD.
+     - Bench stab, row stability (Tian's method at VB, loops 1 to 3 closed,
+       bypass on and off). The bench breaks the loop in a generated copy of
+       the schematic core, so it runs on the schematic.
+   * - R2
+     - VDS of MN7 budgeted as eta UT ln 8 instead of UT ln 8, which sets the
+       bias 25 % low at slow.
+     - medium
+     - Budget of 54 mV at 27 C and MN7 sized for it.
+     - Bench bias, rows bias_current and bias_vds7, on the extracted core.
+   * - R3
+     - VDD up with VDDL absent or late: both level-shifter outputs could
+       float high, so the start-up pulls while the off clamps hold.
+     - high
+     - Level shifters come up in their off state from VDD alone; the
+       start-up needs ENH high and ENHB low.
+     - Bench ramp_novddl, rows novddl_current, novddl_current_late,
+       novddl_enh, novddl_enh_late and novddl_then_alive; bench blk_ls, row
+       ls_novddl.
+   * - R4
+     - A dead core passes the one-sided rows (iq, noise, psrr).
+     - high
+     - Every bench prints a figure only from a live core: VREF_RAW in 0.85
+       to 1.15 V and the start-up's mirror copy MP3 in 1.5 to 9 nA.
+     - ``tests/dead_core.sh`` in ``make test`` (the core's enable drawn on
+       VSS in a copy: iq and noise print nothing); tests/test_post.py.
+   * - R5
+     - Start-up and settling judged against the same run's end, so a core
+       that never starts reads zero.
+     - medium
+     - Window, drift and never-started checks in benches/post.py; a run that
+       never settles reads its own length after the event.
+     - Ramp, wake and anystate benches; fault startup_vb_wrong_net fails row
+       startup_fast.
+   * - R6
+     - Off current on VDDL not stated.
+     - low
+     - Bench ioff prints the VDDL current; the sequencer holds still while
+       en is low.
+     - Bench ioff (iddl_off_na). The sequencer's own leakage waits for the
+       flow (signoff/pending).
+   * - R7
+     - Gate oxide at 3.6 V on the switches and level shifters.
+     - medium
+     - NMOS pull-downs to VSS take their gates from ENLB on the VDDL side.
+     - Rows gate_oxide and enlb_swing, bench wake at every corner.
+   * - R8
+     - Filter time constant mis-budgeted; a start-up with the filter in can
+       chatter.
+     - medium
+     - Cf charged through a second bypass while the start-up pulls;
+       hysteresis in the start-up.
+     - Rows startup_once_fast, startup_once_slow and startup_once_mismatch;
+       bench blk_filt prints tau_us.
+   * - R9
+     - Enabled core whose bias collapses (VB held at VDD 0.5 ms, tt):
+       VREF_RAW stays above the start-up's falling threshold and drifts for
+       over 7 ms.
+     - high
+     - A second detector in burl_start senses the mirror current (MP6, two
+       core units) against a reference sink gated by the 1.2 V enable
+       EN_CORE, and requests a pull while the mirror is off.
+     - Bench anystate, row startup_any_state (31 held states at every
+       corner, the collapse among them). No fault: a slip in either detector
+       is covered by the other (doc/design-notes.md, entry 30).
+   * - R10
+     - ramp_slow counted its start-up time from the end of a 10 ms ramp, so
+       it read 0 at every corner.
+     - medium
+     - Both ramp benches count from VDD passing 2.0 V.
+     - Rows startup_fast and startup_slow; tests/test_post.py checks the
+       count on a known ramp.
+   * - R11
+     - Supply rejection 26.7 dB at fast on the schematic, against 25 dB,
+       before extraction adds coupling from VDD.
+     - medium
+     - Rf 12.5 MOhm and Cf 11.4 pF, which move the filter's corner under the
+       clamp loop's crossover: 28.99 dB at fast on the schematic (4.0 dB of
+       margin), 27.35 dB on the extracted core (2.35 dB). A larger filter
+       slows the start-up at slow past its row (doc/design-notes.md, entry
+       23).
+     - Row psrr on the extracted core at every corner.
+   * - R12
+     - The gate-oxide figure was the widest span between any two nets, not a
+       device's voltage.
+     - low
+     - Bench wake reads every MOS of the macro from the run's netlist and
+       prints the worst gate-to-source, gate-to-drain or gate-to-bulk
+       voltage.
+     - Row gate_oxide, still missed (1.036 x VDD at tt and fast, 1.051 x VDD
+       at slow, nanosecond edges of the level shifters) and pending.
+   * - R13
+     - Core starved to about 0.1 nA at slow (VB 0.5 V below VDD, VP at VSS,
+       VREF_RAW near 0.95 V): the current detector's trip is lower still and
+       the VREF_RAW detector is ratiometric, so neither fires, and the
+       starved OTA needs over 13 ms.
+     - medium
+     - The VREF_RAW detector's sink gets a series NMOS gated by VP (clamp
+       balance): while VP sits far below VN the sink is cut and the mirror
+       copy requests a pull. VP becomes a port of burl_core.
+     - Bench anystate, states 29 and 30, row startup_any_state.
+   * - R14
+     - Start-up static current estimated at 5.6 nA at typical against the
+       5 nA budget.
+     - low
+     - None needed: measured 4.6 nA at typical on bench blk_start.
+     - Row startup_released_current.
+   * - R15
+     - The new reference sink was one 60 um long device, outside the hv
+       model's validated length (0.45 to 10 um).
+     - low
+     - Sink drawn as six 10 um segments. Older devices still outside that
+       range (MN18 at 32 um, MN7's 11.25 um segments, the OTA tail at 16 um,
+       the start-up's long pulls) are listed in doc/design-notes.md.
+     - None in CI; the model's range is a known limit.

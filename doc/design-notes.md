@@ -1,0 +1,355 @@
+# BURL design notes
+
+These notes explain how each block works and why it is sized as it is, and
+then list every design failure met while building BURL, with its cause and
+the fix (or why it stands). Each figure names the bench and whether it comes
+from the schematic or from the extracted core (burl_core drawn by
+layout/burl_core.py and extracted by signoff with parasitics "c").
+
+## How the blocks work
+
+**Bias generator (burl_bias, burl_ota).** MN5 (one 4/4 um unit, diode, drain
+VN) and MN6 (eight units, gate VN, drain VP, source on MN7) carry equal
+currents from MP10 and MP11 (gate VB). The clamp OTA (in+ VP, in- VN, out VB)
+forces VP = VN. MN5 and MN6 share gate and body, and in weak inversion a
+source offset acts with unity slope, so VDS(MN7) = UT ln 8 (54 mV at 27 C).
+MN7 is a deep-triode string gated by VREF_RAW (W 0.5 um, 45 um in four
+segments), so I_B = UT ln 8 x K7 uCox (VREF_RAW - VTH), about 22 nA at
+typical. The OTA closes loop 2 (MP11, MN6, MN7, negative) over loop 1 (MP10,
+MN5, positive). The 6 pF CDD from VB to VDD makes VB the heavy node, so the
+second pole is gm11/C_VB (about 13 kHz). A 1 pF Miller cap with a 10 MOhm
+rhigh nulling resistor, above 1/gm11, puts a left-half-plane zero near that
+pole. The OTA's pair is 16/0.5 um (two fingers), so its common source sits
+124 mV above VSS at slow and cold. Its tail is 1:16 of MN5, about 1.7 nA.
+XMCL clamps VP to one threshold above VN during a start-up pull, since the
+Miller loop would otherwise slew VP back at I_tail/Cm for over 2 ms; it
+carries nothing once VP = VN.
+
+**Output stack (burl_stack).** Four PMOS legs (units of MP10) feed three
+stacked self-cascode stages and a base device, all with their bodies on VSS:
+
+| leg | node | diode | its pair | base |
+|---|---|---|---|---|
+| MP16 | A | MN12 (12 units) on B | MN13 (1 unit, 3 I_B) from D to B | MN18 from B to VSS, 4 I_B |
+| MP17 | C | MN14 (12 units) on D | MN15 (1 unit, 2 I_B) from F to D | |
+| MP18 | E | MN16 (12 units) on F | MN17 (1 unit diode, I_B) from VREF_RAW to F | |
+
+VREF_RAW = VGS18 + eta UT ln(12x3 x 12x2 x 12x1), a PTAT sum near 0.33 V on
+the CTAT VGS18. The flat-TC level of such a stack is, to first order, the
+base device's extrapolated threshold, since every other gate-source drop is
+cancelled by one at the same source voltage. With a unit base device that
+level is near 0.89 V on this kit, so MN18 is a large device of 32 fingers of
+0.3 um at L 32 um (W/L 0.3), whose higher threshold lifts VREF_RAW to about
+0.96 V (entry 5). The unit NMOS is 2.4 um in eight 0.3 um fingers at L 1.5 um:
+the narrow fingers lift the flat-TC level by about 30 mV, W/L 1.6 keeps the
+units in weak inversion, and 3.6 um2 of gate gives about 3.7 mV of threshold
+sigma per unit, so VREF sees about 6.5 mV (0.7 %) from the three single units.
+
+**Start-up (burl_start).** Two detectors request a pull, and either is
+enough. The first senses VREF_RAW: node X sits between MP3, a 0.3/4 um copy
+of the mirror (about 3 nA released), and MN2, a 30 um long NMOS gated by
+VREF_RAW for half its length and by VREF for the other half, in series
+with MN2C, an 8/1 um NMOS gated by VP. X high (VREF_RAW or VREF low, or VP
+far under VN with the clamp loop out of balance) pulls Y low through MN4. Hysteresis comes from the pull itself: while pulling, each core
+unit carries 2 to 10 x I_B, so VREF_RAW must pass 0.84 V at typical to
+release, and then fall to about 0.62 V to fire again. The second detector
+senses the mirror current: node Z sits between MP6 (two core units, 40 to
+50 nA live) and a reference sink of six 0.3/10 um NMOS gated by VDDL over a
+2/1 um diode, switched by EN_CORE. The sink carries 0.05 nA at slow, 1.9 nA
+at typical and 19 nA at fast. While the mirror carries less than that, Z is
+low and ZB pulls Y low too. SUA = NOR(Y, ENHB, ENHN), so the pull needs ENH
+high and ENHB low. The pulls are current-limited: VB through a 120 um NMOS
+string (0.22 to 1.0 uA) into a four-unit PMOS diode, so the legs' VSG stops at
+0.65 to 0.85 V, and VN through a 40 um PMOS string (0.21 to 0.93 uA). The long
+strings keep their gates on a rail, and short switches on SUA and SUAB do the
+switching (entry 20). Released, the start-up draws the copy through MP3 and
+the sink current, 4.8 nA at typical on bench blk_start.
+
+**Filter (burl_filt).** Rf is ten rhigh serpentines of five 76.5 um legs at
+W 0.5 um (the model's effective width is 0.42 um): 12.5 MOhm at typical.
+Cf is two 61.5 x 61.5 um cap_cmim plates, 11.4 pF. With the 2 pF load, tau
+is 168 us at typical (bench blk_filt, schematic), the corner sits near
+1 kHz, under the clamp loop's crossover, and kT/C is about 17 uVrms. Cf is
+charged through two bypass gates, one closed for the sequencer's 48 cycles
+(BYPH) and one while the start-up pulls (SUA), so tau adds little to a
+wake-up. Each gate is 2/0.5 um on both sides: at most 48 kOhm at slow over
+VIN 0.85 to 1.15 V, and a step of about 0.3 mV on Cf when it opens. Cf
+cannot grow much further, because while a bypass is closed it hangs on
+VREF_RAW and slows the core's own settling (entry 23).
+
+**Level shifters (burl_ls).** MN1 (gate A) pulls YB down and MN2 (gate AL)
+pulls Y down, and the long cross-coupled PMOS restore the other side, so the
+pull-downs win at VDDL 1.08 V against VDD 3.6 V. With VDDL absent, A = AL = 0
+and neither pull-down conducts, so the pair is made asymmetric: C1 and the
+keeper MN3 hold Y at VSS, C2 couples YB to VDD, and MP1 is the stronger PMOS.
+The pair comes up with Y low from VDD alone, with only leakage flowing.
+
+## Failures met
+
+### Bias generator (burl_bias, burl_ota)
+
+1. **Clamp loop phase margin 19 deg at the first cut** (Rz 1.6 MOhm, OTA tail
+   1:4 of MN5; the first cut of bench blk_bias, schematic, loop broken at VB
+   in a hand-made copy of the block with VREF_RAW held; that copy is gone, and
+   the stab bench now breaks the loop in a generated copy of the whole macro).
+   Cause: the VB-to-VDD cap (6 pF, held against supply ripple) makes VB the
+   heavy node, so the second pole is gm11/C_VB (about 13 kHz), not gm11/C_VP.
+   Fix: tail cut to 1:16 (about 1.7 nA) and Rz raised to 10 MOhm, which puts a
+   left-half-plane zero near that pole; the OTA's pair and load were made
+   smaller to move the mirror pole up. 64 to 73 deg over tt, slow and fast
+   on the block; 58 to 66 deg on the whole macro with all three loops closed
+   (bench stab, worst of bypass on and off).
+2. **The bias sat about 10 % low for over 2 ms after a start-up kick.** Cause:
+   while VB is pulled down, MP11 drives VP up toward VDD, and the Miller loop
+   slews it back only at I_tail/Cm (1 to 2 mV/us). Fix: a small diode clamp
+   (XMCL) from VP to VN, which carries nothing at the operating point (VP =
+   VN); settling 0.5 to 1.2 ms after the kick.
+3. **OTA pair's common source too low (108 mV at slow) after shrinking the
+   pair.** Cause: short-channel effects lowered the pair's effective size
+   against MN5. Fix: 16/0.5 um with two fingers, 124 mV at slow.
+4. **The architecture's two capacitor rules conflict.** "Miller cap at least
+   half of VB's capacitance" and "VB-to-VDD cap at least five times the Miller
+   cap" cannot both hold. The VDD cap rule (supply rejection) was kept; Cm is
+   about a seventh of C_VB and the nulling resistor makes up the margin.
+
+### Output stack (burl_stack)
+
+5. **VREF at a flat temperature coefficient is 0.89 V, not 1.0 V** (bench
+   blk_stack, schematic, bias current from a bench source with the kit's
+   estimated temperature law). Cause: along the stack's chain of gate-source
+   drops every drop but the base device's is cancelled, in its 0 K
+   extrapolation, by one at the same source voltage, so the flat-TC level is
+   the base device's extrapolated threshold: near 0.9 V for this kit's hv
+   NMOS unit (0.92 V at 25 nA from a single device at 0 and 70 C), where the
+   specification's paper had 1.145 V on its 0.5 um process. A VREF above
+   that level costs a positive TC of about (VREF - level)/T. Attempts, all on
+   the schematic:
+   (1) unit W/L and finger width swept (blk_stack): flat at 0.893 V,
+   71 ppm/C; 0.3 um fingers, the kit's minimum, give +30 to 50 mV through
+   the narrow-width effect; all units at L 0.5 um: 0.956 V but about
+   180 ppm/C and 3 % mismatch.
+   (2) only the base device MN18, as a unit's 8 fingers, L 0.5 to 14 um
+   (blk_stack): 0.888 V at 43 ppm/C up to 1.007 V at 258 ppm/C, on the line
+   above. MN18 at L 10 um in the macro: 0.971 V, 254 ppm/C at tt, 237 at
+   slow, 273 at fast (bench tc): over the 200 ppm/C limit everywhere.
+   (3) MN18 as a large device of many 0.3 um fingers at W/L 0.3 (blk_stack):
+   the extrapolated threshold rises with the number of fingers and L at the
+   same W/L, which moves the line: 8 fingers at L 10 um gave 0.979 V at
+   220 ppm/C, 32 fingers at L 28 um 0.963 V at 129 ppm/C. Chosen: 32 fingers,
+   L 32 um (307 um2). In the macro (bench tc): 161 ppm/C at tt (VREF 0.957
+   to 0.968 V over 0 to 70 C), 148 at slow, 175 at fast, inside the limit;
+   the 100 ppm/C stretch row is still missed. MN18 is then not a unit of the
+   stack, unlike the plan's 12:12:12:1:1:1:1 of units: the three 12:1 pairs
+   keep their units, and the base device is sized for this process.
+6. **The stack bench printed nothing on its first runs.** Cause: ngspice
+   vectors do not carry across analyses' plots, and `$&vec[expr]` is not
+   allowed. Fix: each result is copied into a scalar, then into a `set`
+   variable, before the next analysis.
+
+### Filter, level shifters and start-up (burl_filt, burl_ls, burl_start)
+
+7. **Supply rejection 24.1 dB at fast with the planned filter** (bench psrr,
+   schematic; limit 25 dB). Cause: the worst rejection sits near the clamp
+   loop's crossover (about 3 kHz), where the loop gain is gone and VB follows
+   VDD only through the 6:1 divider of its VDD and Miller caps, while the
+   planned filter (5 MOhm, 9 pF, corner 2.9 kHz) has barely begun to roll off.
+   Tried: the VB-to-VDD cap doubled to 12 pF: +1.5 to +2 dB, but the phase
+   margin fell to 46 deg at fast and the optran start failed there; undone.
+   Fix: Rf doubled to 10 MOhm (corner 1.4 kHz): 26.6 dB at fast, 28.6 at tt,
+   30.0 at slow. Cf is charged through the bypass (48 cycles, and while the
+   start-up pulls), so the longer tau (110 us typical) adds nothing to the
+   wake-up; it still leaves a thin margin at fast.
+8. **Gate-oxide span 1.058 x VDD at typical in the first wake run.** Cause:
+   the level shifters' fast edges couple through gate-drain charge (the 6 um
+   pull-downs, the 4 um long keeper, the cross-coupled PMOS) and drive their
+   outputs up to 190 mV below VSS for nanoseconds. Fix, partial: pull-downs
+   2 um, keeper L 1 um, the power-up caps 96 fF instead of 37.5 fF: 1.036 to
+   1.052 x VDD; still over VDD (signoff/pending). Since review R12 the
+   figure is per device (every MOS's gate against its source, drain and
+   bulk, from the run's netlist): 1.036 x VDD at tt and fast and 1.051 x VDD
+   at slow, still from these edges.
+
+9. **rhigh came out 9.5 % high** (bench blk_filt: 5.48 MOhm for 5.0). Cause:
+   the kit passes w - 0.04 um to the model, which takes off another 0.04 um
+   (weff 0.42 um, not 0.46 um). Fix: 76.5 um legs.
+10. **Bypass gates of 1 um reached 97 kOhm at slow** at the ends of the VIN
+   range (NMOS VGS = VDD - VIN at 2.0 V). Fix: 2 um, 48 kOhm at worst, with an
+   injection step of 0.35 mV on Cf.
+11. **Start-up clamp diode of 2/4 um pulled the legs to about 1 V VSG**, so the
+   sense load ran at about 80 times its released current and the falling
+   threshold sank near 0.5 V. Fix: a clamp of four core units, 2 to 10 times
+   I_B while pulling.
+12. **A Schmitt trigger and a 54 fF cap on the start-up's sense node** drew 2
+   to 4 uA of crowbar current and fired about 100 mV late on a 1 V/ms ramp.
+   Fix: a second ratioed stage (MN4/MP5) instead, no cap on the sense node.
+13. **A core that collapsed while enabled did not recover** (review R9). The
+   start-up fired from an enable edge (its preset) or a supply ramp, and then
+   sensed VREF_RAW only; its sense load is a copy of the core's mirror, so it
+   read 'released' once the mirror was off. A scratch run at tt held VB at VDD
+   for 0.5 ms through a bench switch while enabled: VREF_RAW sagged only to
+   0.944 V, stayed above the falling threshold, and was still drifting at
+   0.921 V 7.4 ms later. A held state with VB at VDD, VN and VP at 0 and
+   VREF_RAW and VREF at 0.5 V stayed dead for the whole 4 ms run (scratch
+   deck at tt, schematic). Cause: nothing in the start-up sensed the bias
+   current itself. Fix: the bias-current sense (MP6 against a reference sink
+   gated by VDDL and switched by EN_CORE). Both states then recover within
+   1 ms at tt (bench anystate, schematic core).
+### Benches
+
+14. **Benches printed ngspice's own measure results as figures.** Cause: every
+   `meas` result line has the 'name = number' form that signoff reads. Fix:
+   the macro benches write tables with wrdata and benches/post.py prints the
+   figures; block benches send their measures to /dev/null.
+15. **The sequencer counted 27 clock edges for 48.** Cause: an adc_bridge with
+   in_low below in_high passes through the unknown state on every edge, and
+   Verilog counts 0 to X and X to 1 as two rising edges. Fix: one threshold,
+   half of VDDL, for both.
+16. **The macro's operating point did not converge by Newton** (gmin and
+   source stepping fail; rhigh warns of voltages past its vmax), and ngspice's
+   transient fallback of 10 us landed on the zero-current state, so psrr,
+   noise and stab first read a dead core (caught by the aliveness check).
+   Fix: those decks set ngspice's optran to a transient of 6 to 8 ms at full
+   supply, a power-up, before the operating point; the transient benches ramp
+   the supplies from 0 V, so their operating point is the all-zero state.
+17. **A transient at 0 C stopped with 'timestep too small'** (bench tc, once
+   at tt and once at slow) after a Newton operating point that had converged.
+   Fix: as above, every transient bench starts from 0 V supplies.
+18. **The start-up fault was not caught.** Cause: with the fault the ramp
+   bench printed no figure at all (a dead core), and signoff counts a run
+   with no value as an error, not as a failed row. Fix: a macro that never
+   starts and settles now gets the run's length after the ramp as its
+   start-up time, a lower bound that fails the 2 ms row (review R5), and no
+   other figure.
+
+### Second cut: start-up from any state, the drawn core, supply rejection
+
+19. **A starved core at slow still did not recover** (review R13). With the
+   core at about 0.1 nA a unit (VB 0.5 to 0.6 V under VDD, VP at VSS,
+   VREF_RAW near 0.95 V), the current sense's trip at slow (46 pA of sink)
+   was lower still, and the VREF_RAW sense is ratiometric, so neither fired;
+   three of five such states were still dead after 4 ms (a scratch grid on
+   bench anystate at slow, extracted core). Cause: the clamp loop is out of
+   balance there (VP near VSS while VN sits at MN5's VGS) and the OTA's tail,
+   1:16 of a starved MN5, cannot slew VB. Fix: MN2C, an NMOS gated by VP, in
+   series with the VREF_RAW sense, so that the sense's sink is cut while VP
+   sits far under VN and the mirror copy requests a pull. VP became a port of
+   burl_core for it. All five states then recover in 0.50 to 0.54 ms.
+20. **Inner nodes of the long current limiters swung far beyond the rails**
+   (bench wake at fast, first per-device gate voltages): the mid node of the
+   VN pull's PMOS string reached -8.3 V and the VB pull's NMOS string +7.8 V
+   within 5 ns of SUA's edges, and the new reference sink kicked its own gate
+   line EN_CORE hard. Cause: the strings were switched at their gates, and the model
+   hands a 20 to 30 um long channel's whole charge to its floating inner
+   nodes at once (the hv model is specified for L up to 10 um only). Fix: the
+   long strings keep their gates on a rail (VDD, VSS or VDDL) and are cut in
+   segments of 10 um at most, and short 1/0.5 um switches on SUA, SUAB and
+   EN_CORE do the switching. That left a 0.19 V bump past VDD on the VN
+   string's inner node as its switch turned, gone once SUAB's edges were
+   slowed (entry 28). The worst gate voltage is then 1.036 x VDD at tt and
+   fast, on the level shifters' edges (entry 8).
+21. **The start-up chattered at its release on bench blk_start** (five SUA
+   edges at tt) once MN2C was 4/2 um. Cause: after the pull, VN falls back
+   to MN5's level and the stand-in ties VP to VN, so a 2x unit in series
+   with the sense limited X's pull-down while VB was still low. Fix: MN2C at
+   8/1 um, so that it limits the sense only once VP sits about 140 mV under
+   VN. Rising threshold 0.847 V and falling 0.625 V at tt, no chatter.
+22. **Bench blk_start stopped with 'timestep too small' in its re-enable
+   case** at tt (node enh3). Cause: the bench's stand-in core leaves nodes
+   that only leakage defines. Fix, in the bench only: a 1e15 ohm shunt on
+   every node (.option rshunt), which adds under 4 fA a node.
+23. **Supply rejection 25.1 dB at fast on the first extraction** (bench psrr,
+   extracted core, Rf 10 MOhm, Cf 9.1 pF), 0.1 dB from the limit, against
+   26.7 dB on the schematic. Cause: extraction adds capacitance from VDD on
+   VB's route and the PMOS wells, and the worst point stays at the clamp
+   loop's crossover near 4 kHz, where the filter's corner (2.1 kHz at fast)
+   has barely begun to act. Attempts, each with benches psrr (fast), ramp_fast
+   (slow) and wake (slow) on the extracted core:
+   (1) Cf 18.2 pF: 29.5 dB, but the start-up at slow took 1.75 ms and the
+   error at READY rose to 0.25 % at slow, since Cf hangs on VREF_RAW through
+   the bypass and slows the core's settling.
+   (2) Rf 20 MOhm: 28.5 dB, but after a 10 us ramp at slow VREF was still
+   moving 0.056 % over the run's last 0.5 ms, and the row failed.
+   (3) Rf 10 MOhm with Cf 13.65 pF: 27.5 dB, 1.50 ms, 0.09 %; Rf 15 MOhm with
+   9.1 pF: 26.9 dB, 1.42 ms, 0.02 %; Rf 12.5 MOhm with 13.65 pF: 28.6 dB, but
+   the 10 us ramp at slow again left VREF moving past the drift limit.
+   Chosen: Rf 12.5 MOhm, Cf 11.4 pF. Supply rejection at fast is 28.99 dB on
+   the schematic (4.0 dB of margin) and 27.35 dB on the extracted core
+   (2.35 dB), with the start-up at slow in 1.47 ms. The slow tail that limits
+   a larger filter is the stack's node A: MN18's 307 um2 gate on the diode of
+   MN12 gives a time constant near 1 ms at slow (0.5 pF over 0.54 uS).
+24. **The benches could not see the drawn core's devices.** The extracted
+   netlist is flat and its devices carry Magic's numbers, which change from
+   one layout edit to the next, so the probes of MN5's current
+   (@n.xdut.xcore.xbias.xm5...) read nothing. Fix: the aliveness check reads
+   the start-up's mirror copy MP3, a schematic device, which carries 0.13 to
+   0.17 of the bias current over the corners (3.38 nA for 22.2 nA at tt, 3.24
+   for 19.0 at slow, 3.37 for 26.3 at fast); the window is 1.5 to 9 nA. The
+   bias figures come from bench bias, a command bench that finds MN5 and MN7's
+   top node in the netlist as simulated (drawn or not) and probes them.
+25. **The extracted core simulates about six times slower than the
+   schematic** (each finger of a unit is its own device, about 500 MOS in
+   the core): bench anystate took 30 s a state at tt and 45 s at slow, the
+   ramp benches up to 290 s a run with their old 0.2 us step. Fix: the ramp
+   benches step at 2 us (the ramp's corners are breakpoints) and run
+   3.05 ms past the ramp, the anystate runs last 3.05 ms at a 2 us step, and
+   the iq bench runs 4 ms.
+26. **Bench anystate stopped with 'timestep too small' at slow** (nodes
+   en_core and ENLB) in three of 31 states, when the states ran one after
+   another in one ngspice process with reset between them; the same states
+   alone ran clean. Fix: one state a run (the row's at = {state = [...]}),
+   so that no run's numerics depend on the states before it, and the runs go
+   side by side.
+27. **A discharged filter held the core starved at slow** (bench anystate,
+   state 25: VREF_RAW 1.0 V, VREF 0.5 V). Cf drew about 40 nA through Rf, so
+   VREF_RAW sank to 0.65 V, MN7's overdrive and with it the bias fell to a
+   tenth, and the VREF_RAW sense, ratiometric to that bias, stayed quiet; the
+   core crawled back over 1.5 ms and VREF was still moving at the end of the
+   run. Fix: half of the sense NMOS MN2 is gated by VREF, so that a Cf left
+   far under VREF_RAW fires the pull, whose bypass then charges Cf directly.
+   While a bypass is closed VREF equals VREF_RAW, so the thresholds are
+   unchanged (0.837 V rising and 0.622 V falling at tt on bench blk_start).
+28. **The timestep collapsed at the start-up's release** at slow (bench
+   anystate, states 2, 5, 8, 16 and 28 alone; 'trouble with node en_core'
+   or ENLB). Cause: the release is a regenerative edge (X, Y, SUA, the VB
+   and VN pulls), which the 5 us step and nanosecond SUAB edges left the
+   solver to cross in one jump; a 1 kOhm source on the 10 fF EN_CORE pin made
+   the stiffest node. The same collapse then met single mismatch samples of
+   benches mc, mc_corners and ramp_mc, and the optran starts of psrr, noise
+   and stab at tt (a full signoff run). Fix: SUAB's inverter is 0.5/2 and
+   0.3/2 um and SUA and SUAB each carry a 96 fF cap_cmim, so that the release
+   takes hundreds of ns; every macro bench drives EN_CORE and BYP through
+   the kit's sg13g2_buf_1 on VDDL, as the sequencer does (ioff gives the
+   drivers their own VDDL source, so that the macro's VDDL current is
+   measured alone); bench anystate steps at 2 us and lets its held nets go
+   over 5 us through smooth switches (XSPICE aswitch), since an ideal
+   switch's step at the release collapsed the timestep in two states at
+   fast.
+29. **Two block benches fell behind the design.** blk_bias still
+   instantiated burl_bias without its new VP port, and blk_filt checked that
+   VOUT reached VIN within 1.2 ms, under six time constants of the larger
+   filter at cold (found by the crossings). Fix: VP on the bench, and a 2 ms
+   run.
+
+30. **No single slip in the start-up leaves the dead state standing**, so
+   no anystate fault is planted. With the reference sink's enable switch
+   gated by ENHB (the sink dead), the zero-current state with VREF_RAW at
+   0.5 V still recovered in 0.87 ms at tt, 1.35 ms at slow and 0.60 ms at
+   fast, and the collapse state in 0.74 ms at slow (bench anystate on a
+   patched copy): with the mirror off, VP falls under VN, MN2C cuts the
+   VREF_RAW sense, and MP3's leakage lifts X. With MN2C gated by VN (the
+   balance sense dead), the starved states 29 and 30 at slow recovered in
+   0.33 and 1.32 ms through the current sense. The two detectors cover each
+   other, which is the intent; the circuit fault that moves a figure of the
+   model comes with the model (signoff/pending, fault-model).
+
+## Crossings run outside CI
+
+Each block bench and the iq and ramp_fast benches were run once with
+`signoff sim signoff/burl.toml BENCH --corner slow --at vdd=3.6` (ss, 3.6 V,
+0 C) and `--corner fast --at vdd=2.0` (ff, 2.0 V, 70 C), on the schematic.
+All worked; nothing failed there. The figures that move most: the start-up's
+rising threshold is 0.95 V at ss and 3.6 V (VREF_RAW 1.00 V there, a 50 mV
+margin) and 0.63 V at ff and 2.0 V; the level shifter's rising edge takes
+58 ns at ff and 2.0 V; ramp_fast starts in 0.61 ms (ss, 3.6 V) and 0.68 ms
+(ff, 2.0 V); iq is 118 nA and 163 nA there. Not run: sf, fs, and res bcs
+with ss (signoff/pending, crossings).
