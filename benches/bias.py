@@ -15,13 +15,15 @@ DECK = """BURL bias: MN5 branch and VDS of MN7, enabled and settled
 .include {top}
 {blocks}
 
-* supplies from 0 in 20 us; EN_CORE and BYP through 1 kOhm, as in the iq bench
+* supplies from 0 in 20 us; EN_CORE and BYP through the kit's buffers on
+* VDDL, as in the iq bench
+.include {stdcells}
 vdd vdd 0 pwl(0 0 20u {{vdd}})
 vddl vddl 0 pwl(0 0 20u {{vddl}})
 ven ens 0 pwl(0 0 50u 0 50.02u {{vddl}})
-ren ens en_core 1k
+xben en_core ens vddl 0 sg13g2_buf_1
 vbyp byps 0 pwl(0 0 50u 0 50.02u {{vddl}} 1.5149m {{vddl}} 1.51492m 0)
-rbyp byps byp 1k
+xbbyp byp byps vddl 0 sg13g2_buf_1
 cen en_core 0 10f
 cbyp byp 0 10f
 xdut vdd vddl 0 en_core byp vref burl
@@ -49,34 +51,13 @@ BLOCKS = "\n".join(".include " + os.path.abspath("spice/%s.spice" % name)
                    for name in ("burl_ls", "burl_start", "burl_filt"))
 
 
+# the kit's standard cells, for the logic drivers
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
 class NetlistError(Exception):
     pass
-
-
-def read_subckts(path):
-    """Subcircuits of a SPICE file: {name: (ports, [element words])}."""
-    subckts, current, lines = {}, None, []
-    with open(path) as fh:
-        for raw in fh:
-            line = raw.split("$")[0].split(";")[0].rstrip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        key = words[0].lower()
-        if key == ".subckt":
-            current = words[1].lower()
-            ports = [w.lower() for w in words[2:] if "=" not in w]
-            subckts[current] = (ports, [])
-        elif key == ".ends":
-            current = None
-        elif current is not None:
-            subckts[current][1].append(words)
-    return subckts
 
 
 def params(words):
@@ -125,7 +106,7 @@ def find_mn5(subckts, cell, vn, vss, path):
 
 
 def probes(netlist):
-    subckts = read_subckts(netlist)
+    subckts = post.read_subckts(netlist)
     if "burl_core" not in subckts:
         raise NetlistError("no burl_core in %s" % netlist)
     ports = subckts["burl_core"][0]
@@ -150,7 +131,7 @@ def main():
     # find MN5 and S7 in the core as simulated (schematic or extracted)
     try:
         mn5, s7 = probes(netlist)
-    except (NetlistError, OSError) as err:
+    except (NetlistError, post.BenchError, OSError) as err:
         print("bias: %s" % err)
         return 1
     print("bias: MN5 is %s, MN7's top node %s" % (mn5, s7))
@@ -159,7 +140,7 @@ def main():
     deck = os.path.join(run, "bias.sp")
     with open(deck, "w") as fh:
         fh.write(DECK.format(header=header, netlist=netlist, top=os.path.abspath("spice/burl.spice"),
-                            blocks=BLOCKS,
+                            blocks=BLOCKS, stdcells=STDCELLS,
                             mn5=mn5, s7=s7))
     log = os.path.join(run, "bias.log")
     with open(log, "w") as fh:

@@ -63,7 +63,30 @@ doc/design_review.rst.
 
 ## Results
 
+Every row of signoff/burl.toml (the locked limits and the project's own
+rows), its limit, and its figure at each corner: tt (3.3 V, 27 C), slow (ss,
+2.0 V, 0 C, res and cap wcs) and fast (ff, 3.6 V, 70 C, res and cap bcs). The
+figures come from run 2, `make test` on a clean clone of commit
+COMMIT_ID (signoff run signoff/burl.toml, verdict VERDICT), typed out by
+scripts/results_table.py from that run's spec/values.csv. Where a row has
+several values at a corner (mismatch samples, both supplies of the ramp, the
+31 held states of bench anystate), the worst is shown. "extracted core" means
+the drawn burl_core, extracted with its capacitance, inside the otherwise
+schematic macro; the stab bench and the block benches run schematics.
+
 RESULTS_TABLE
+
+The drawn core alone (signoff run signoff/burl_core.toml, same run): zero
+DRC errors, LVS matched, burl_core.area_um2 = 37495 (275.2 x 136.2 um), a
+live extracted core at every corner, and zero violations of LU.b and of the
+wide-line spacing rules. Rows marked 'not measured' have no bench yet (the
+model, the sequencer's bench and flow). Missed now, and pending with their
+reasons: gate_oxide and enlb_swing (nanosecond edge overshoots, review R7
+and R12) and the tc_typ stretch row. VREF sits at 0.96 V at typical rather
+than 1.0 V: on this kit the stack's flat-TC level is near 0.89 V, and the base
+device MN18 is sized to lift it (doc/design-notes.md, entry 5). Supply
+rejection keeps 4.0 dB of margin on the schematic at fast and 2.35 dB on the
+extracted core (entry 23).
 
 ## The drawn core
 

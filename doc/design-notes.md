@@ -344,12 +344,46 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
 
 ## Crossings run outside CI
 
-Each block bench and the iq and ramp_fast benches were run once with
-`signoff sim signoff/burl.toml BENCH --corner slow --at vdd=3.6` (ss, 3.6 V,
-0 C) and `--corner fast --at vdd=2.0` (ff, 2.0 V, 70 C), on the schematic.
-All worked; nothing failed there. The figures that move most: the start-up's
-rising threshold is 0.95 V at ss and 3.6 V (VREF_RAW 1.00 V there, a 50 mV
-margin) and 0.63 V at ff and 2.0 V; the level shifter's rising edge takes
-58 ns at ff and 2.0 V; ramp_fast starts in 0.61 ms (ss, 3.6 V) and 0.68 ms
-(ff, 2.0 V); iq is 118 nA and 163 nA there. Not run: sf, fs, and res bcs
-with ss (signoff/pending, crossings).
+The crossings are eight more corners in crossings/burl_crossings.toml, which
+includes the sign-off configuration: sf and fs at 2.0 V and 0 C
+(sf_cold_low, fs_cold_low) and at 3.6 V and 70 C (sf_hot_high, fs_hot_high),
+ss with res, cap and hbt bcs at 2.0 V (ss_bcs_cold at 0 C, ss_bcs_hot at
+70 C), and ff with wcs at 3.6 V (ff_wcs_cold, ff_wcs_hot), each with the
+drawn core extracted. `make crossings` runs every block bench and iq,
+ramp_fast and wake there. Two runs were made, both with
+`signoff sim crossings/burl_crossings.toml BENCHES --corner <the eight> -j 3`
+(or -j 2):
+
+- Run A, all eight benches, before the start-up's VREF sense and the last
+  filter change (Rf was then 20 MOhm). Its iq, blk_stack and blk_ls figures
+  stand for the final design, since neither change touches them: VREF
+  0.911 V (ff_wcs_cold) to 1.011 V (ss_bcs_hot) and iq 118 to 182 nA;
+  blk_stack alive at every crossing; blk_ls rises in 26 to 74 ns and holds
+  its output under 20 mV with VDDL absent.
+- Run B, blk_bias, blk_start, blk_filt, ramp_fast and wake, with the final
+  filter and the start-up's VREF sense, before the 96 fF caps on SUA and
+  SUAB and before the benches drove EN_CORE through the kit's buffers.
+  blk_bias: 19.0 to 32.8 nA of bias and 51 to 65 mV on MN7 at every
+  crossing. blk_filt: tau 105 to 242 us, rhigh's noise at 4kTR. blk_start:
+  fires and releases at seven crossings, rising thresholds 0.70 to 0.86 V,
+  released current 3.0 to 21.6 nA (the 5 nA budget is typical's only).
+  ramp_fast: 0.18 to 1.24 ms, firing once. wake: settled VREF 0.911 to
+  1.011 V, error at READY at most 0.015 %, READY at edge 64.
+
+What failed there: three runs of run B stopped with 'timestep too small'
+(ramp_fast at fs_cold_low and ff_wcs_cold, blk_start at fs_hot_high), the
+numerical collapse at the start-up's release of entry 28, and at
+ff_wcs_cold blk_start read its falling threshold at 0.865 V, above its
+rising one (0.860 V), so that a release could chatter. After the fixes of
+entry 28 (96 fF on SUA and SUAB, the benches' logic drivers), run C
+(`signoff sim crossings/burl_crossings.toml blk_start ramp_fast --corner
+ff_wcs_cold,fs_hot_high,fs_cold_low -j 2`) ran clean: ramp_fast starts in
+0.64, 0.35 and 1.13 ms, firing once, and blk_start's thresholds are 0.860
+and 0.610 V at ff_wcs_cold, 0.779 and 0.540 V at fs_hot_high, 0.738 and
+0.632 V at fs_cold_low. The gate_oxide row (1.036 to
+1.053 x VDD) and enlb_swing (1.338 V at the 1.32 V crossings) miss there as
+at the corners (signoff/pending). function_tt, a typical-only row, reads
+0.911 V at ff_wcs_cold, outside its 0.95 V bound; the every-corner row
+function (0.85 to 1.15 V) holds at every crossing. The earlier crossings of
+the first cut (ss at 3.6 V, ff at 2.0 V) are superseded by these.
+
