@@ -323,7 +323,9 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    measured alone); bench anystate steps at 2 us and lets its held nets go
    over 5 us through smooth switches (XSPICE aswitch), since an ideal
    switch's step at the release collapsed the timestep in two states at
-   fast.
+   fast. Two mismatch samples of the iq bench at tt (seeds 3 and 16) still
+   collapsed at the release with a 2 us step and ran clean at 1 us, so the
+   iq and ramp benches step at 1 us.
 29. **Two block benches fell behind the design.** blk_bias still
    instantiated burl_bias without its new VP port, and blk_filt checked that
    VOUT reached VIN within 1.2 ms, under six time constants of the larger
