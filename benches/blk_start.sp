@@ -1,8 +1,5 @@
 blk_start: burl_start against a bench stand-in for the core
 .include spice/burl_start.spice
-* a 1e15 ohm shunt on every node: the stand-in leaves nodes that only
-* leakage defines, where the timestep otherwise collapses on an edge
-.option rshunt=1e15
 * ---- bench-only stand-in for the core, seen from the start-up's pins ----
 * VB: 6 pF to VDD, 1 pF Miller (to an AC ground), the core's off switch
 * (burl_bias MP1), and the OTA's output: a weak 3 nA pull-up to VDD; once

@@ -255,8 +255,9 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    VN. Rising threshold 0.847 V and falling 0.625 V at tt, no chatter.
 22. **Bench blk_start stopped with 'timestep too small' in its re-enable
    case** at tt (node enh3). Cause: the bench's stand-in core leaves nodes
-   that only leakage defines. Fix, in the bench only: a 1e15 ohm shunt on
-   every node (.option rshunt), which adds under 4 fA a node.
+   that only leakage defines. Fix: a 1e15 ohm shunt on every node (ngspice's
+   rshunt), which adds under 4 fA a node; since entry 28 the sign-off
+   configuration sets it for every bench.
 23. **Supply rejection 25.1 dB at fast on the first extraction** (bench psrr,
    extracted core, Rf 10 MOhm, Cf 9.1 pF), 0.1 dB from the limit, against
    26.7 dB on the schematic. Cause: extraction adds capacitance from VDD on
@@ -325,7 +326,14 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    switch's step at the release collapsed the timestep in two states at
    fast. Two mismatch samples of the iq bench at tt (seeds 3 and 16) still
    collapsed at the release with a 2 us step and ran clean at 1 us, so the
-   iq and ramp benches step at 1 us.
+   iq and ramp benches step at 1 us. A clean-clone run then still lost
+   three mismatch samples of bench mc at tt and the transient starts of
+   psrr and noise at slow, stab at fast and one temperature of tc at slow
+   to the same collapse; each of them ran clean with a 1e15 ohm shunt on
+   every node (ngspice's rshunt), and with 96 fF raised to 0.5 pF on SUA and
+   SUAB two of them still failed. So the sign-off configuration sets
+   rshunt=1e15 for every bench. It adds 1 fS to each node: under 4 pA in
+   all at 3.6 V, 1 % of the off current at fast.
 29. **Two block benches fell behind the design.** blk_bias still
    instantiated burl_bias without its new VP port, and blk_filt checked that
    VOUT reached VIN within 1.2 ms, under six time constants of the larger
@@ -389,3 +397,21 @@ at the corners (signoff/pending). function_tt, a typical-only row, reads
 function (0.85 to 1.15 V) holds at every crossing. The earlier crossings of
 the first cut (ss at 3.6 V, ff at 2.0 V) are superseded by these.
 
+## Mismatch with more samples (make mc-long)
+
+`make mc-long` runs benches mc_corners and ramp_mc with 20 fixed-seed
+samples (CI takes 10). It was started once this session (with -j 3, on the
+design before the iq and ramp benches went to a 1 us step) and stopped
+after 42 runs to free the cores for CI, so it is not complete:
+
+| bench, corner | samples done | VREF, min to max | sigma/mean |
+|---|---|---|---|
+| mc_corners, tt | 18 of 20 | 0.941 to 0.985 V | 1.22 % |
+| mc_corners, slow | 19 of 20 | 0.979 to 1.023 V | 1.15 % |
+| mc_corners, fast | 0 | not reached | |
+| ramp_mc, every corner | 0 | not reached | |
+
+Every finished sample is inside 0.85 to 1.15 V. Samples 3 and 16 at tt
+stopped with 'timestep too small' at the start-up's release; both ran clean
+with the 1 us step that the benches now use (entry 28). The full run is
+still to be made (signoff/pending, mc-long).
