@@ -63,30 +63,46 @@ doc/design_review.rst.
 
 ## Results
 
-Every row of signoff/burl.toml (the locked limits and the project's own
-rows), its limit, and its figure at each corner: tt (3.3 V, 27 C), slow (ss,
-2.0 V, 0 C, res and cap wcs) and fast (ff, 3.6 V, 70 C, res and cap bcs). The
-figures come from run 2, `make test` on a clean clone of commit
-COMMIT_ID (signoff run signoff/burl.toml, verdict VERDICT), typed out by
-scripts/results_table.py from that run's spec/values.csv. Where a row has
-several values at a corner (mismatch samples, both supplies of the ramp, the
-31 held states of bench anystate), the worst is shown. "extracted core" means
-the drawn burl_core, extracted with its capacitance, inside the otherwise
-schematic macro; the stab bench and the block benches run schematics.
+No complete sign-off run of this design passes yet. `signoff run
+signoff/burl.toml` loses a few runs to ngspice's "timestep too small" at
+the start-up's release, on the extracted core: three to five of the 30
+mismatch samples of bench mc at tt and, in some runs, a transient start of
+psrr, noise, stab or tc, so the run ends SIGNOFF FAIL. Which runs fail moves
+with the step size and the mismatch draw (doc/design-notes.md, entry 28).
+The figures below are the runs that finished in run 3, `make test` on a
+clean clone of commit b885b0e, stopped before its end; every one comes from
+the drawn burl_core, extracted, inside the otherwise schematic macro, except
+stab, which breaks the loop in a schematic copy.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| iq_on | at most 400 nA | 139.9 | - | - |
+| tc | at most 200 ppm/C | 160.7 (run 2) | 148.2 | 176.0 (run 2) |
+| psrr | at least 25 dB | 29.81 | 31.68 | 27.37 |
+| noise | at most 200 uVrms | 75.37 | 71.10 | 82.23 |
+| ready_settle | at most 0.5 % | 0.0066 | 0.047 | 0.0041 |
+| ioff (70 C) | at most 10 nA | 0.029 | 0.0058 | 0.25 |
+| function | 0.85 to 1.15 V | 0.9625 | 1.0003 | 0.9224 |
+| stability | at least 45 deg | not finished | 65.3 | 57.0 |
+| startup_fast | at most 2 ms | 0.405 | 1.474 | 0.369 |
+| startup_any_state (run 4) | at most 2 ms | 0.86 | 1.48 | 0.60 |
+| ready_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
+| gate_oxide | at most 1 (x VDD) | 1.037 | 1.051 | 1.036 |
+| enlb_swing | at most 1.32 V | 1.214 | 1.091 | 1.337 |
 
-The drawn core alone (signoff run signoff/burl_core.toml, same run): zero
-DRC errors, LVS matched, burl_core.area_um2 = 37495 (275.2 x 136.2 um), a
-live extracted core at every corner, and zero violations of LU.b and of the
-wide-line spacing rules. Rows marked 'not measured' have no bench yet (the
-model, the sequencer's bench and flow). Missed now, and pending with their
-reasons: gate_oxide and enlb_swing (nanosecond edge overshoots, review R7
-and R12) and the tc_typ stretch row. VREF sits at 0.96 V at typical rather
-than 1.0 V: on this kit the stack's flat-TC level is near 0.89 V, and the base
-device MN18 is sized to lift it (doc/design-notes.md, entry 5). Supply
-rejection keeps 4.0 dB of margin on the schematic at fast and 2.35 dB on the
-extracted core (entry 23).
+Run 2 is an earlier, stopped run on commit ef42a0b's circuit (tc at tt and
+fast); run 4 is `signoff sim signoff/burl.toml anystate` on the circuit of
+commit ef42a0b with 2 us steps (all 93 states, worst state shown). Supply rejection keeps 4.0 dB of margin on the schematic at
+fast and 2.35 dB on the extracted core (entry 23).
+
+The drawn core alone (signoff run signoff/burl_core.toml): zero DRC errors,
+LVS matched, burl_core.area_um2 = 37495 (275.2 x 136.2 um), a live extracted
+core at every corner, and zero violations of LU.b and of the wide-line
+spacing rules. Missed now, and pending with their reasons: gate_oxide and
+enlb_swing (nanosecond edge overshoots, review R7 and R12). The tc_typ
+stretch row is missed too; it is printed and gates nothing. VREF sits at
+0.96 V at typical rather than 1.0 V: on this kit the stack's flat-TC level
+is near 0.89 V, and the base device MN18 is sized to lift it (entry 5).
 
 ## The drawn core
 
@@ -137,8 +153,9 @@ Icarus 13, KLayout, Magic, Netgen and the ihp-sg13g2 kit under $PDK_ROOT).
 locked limits, the mismatch samples and the planted faults, and ends with one
 verdict line; `signoff run signoff/burl_core.toml` does the same for the
 drawn core alone. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-all that failed is on the pending list (signoff/pending), which is where
-signoff/burl.toml stands.
+all that failed is on the pending list (signoff/pending). signoff/burl.toml
+ends SIGNOFF FAIL for now, because a few runs stop on ngspice's timestep at
+the start-up's release (see Results).
 
 ## Layout of the project
 

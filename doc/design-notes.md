@@ -333,7 +333,16 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    every node (ngspice's rshunt), and with 96 fF raised to 0.5 pF on SUA and
    SUAB two of them still failed. So the sign-off configuration sets
    rshunt=1e15 for every bench. It adds 1 fS to each node: under 4 pA in
-   all at 3.6 V, 1 % of the off current at fast.
+   all at 3.6 V, 1 % of the off current at fast. **Open:** the next
+   clean-clone run (commit b885b0e) still lost three other mc samples at tt
+   (seeds 7, 15 and 19) and the tc bench at tt and fast to the same
+   collapse, so the shunt does not cure it either. With the reference
+   sink's foot switch gated by VDDL instead of EN_CORE the three samples ran
+   clean but tc at tt did not (scratch runs of those decks). The collapse
+   always sits at the start-up's release, where the SUA bypass opens and
+   VREF_RAW steps on the extracted core's femtofarad nodes; which runs it
+   hits moves with the step size and the mismatch draw. Until it is cured,
+   signoff run signoff/burl.toml ends SIGNOFF FAIL.
 29. **Two block benches fell behind the design.** blk_bias still
    instantiated burl_bias without its new VP port, and blk_filt checked that
    VOUT reached VIN within 1.2 ms, under six time constants of the larger
