@@ -23,13 +23,17 @@ foreach bypon 0 1
   if $bypon = 1
     alterparam byp_level=$&vddl_cs
     set state = on
+    set optstep = 6u
   else
     set state = off
+    set optstep = 5u
   end
   reset
   * the operating point from an 8 ms transient at full supply (ngspice's
-  * optran), as from a power-up: Newton from a guess does not converge here
-  optran 0 0 0 5u 8m 20u
+  * optran), as from a power-up: Newton from a guess does not converge here.
+  * The bypass-on start takes a 6 us step, because at 5 us its first solve
+  * diverges at tt in the kit's PSP model (design notes entry 28)
+  optran 0 0 0 $optstep 8m 20u
   op
   let vref_raw = v(xdut.vref_raw)
   let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]

@@ -33,37 +33,41 @@ module burl_model #(
 
   // read the corner's parameter file
   task automatic load(input string path);
-    int fd, code, count;
+    int fd, code, index;
+    logic [14:0] seen;
     string name, line;
     real value;
-    count = 0;
+    seen = '0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "burl_model: cannot open %s", path);
     while (!$feof(fd)) begin
       code = $fgets(line, fd);
-      if (code == 0 || line.len() < 2 || line.substr(0, 0) == "#") continue;
+      if (code == 0 || line.len() < 2) continue;
+      code = $sscanf(line, " %s", name);
+      if (code != 1 || name.substr(0, 0) == "#") continue;
       code = $sscanf(line, "%s %f", name, value);
       if (code != 2) $fatal(1, "burl_model: unreadable line in %s: %s", path, line);
-      count++;
-      if (name == "vref0_v") vref0_v = value;
-      else if (name == "line_v_per_v") line_v_per_v = value;
-      else if (name == "tc1_v_per_c") tc1_v_per_c = value;
-      else if (name == "tc2_v_per_c2") tc2_v_per_c2 = value;
-      else if (name == "line_tc_v_per_v_c") line_tc_v_per_v_c = value;
-      else if (name == "t_delay_us") t_delay_us = value;
-      else if (name == "tau_core_us") tau_core_us = value;
-      else if (name == "v_release_v") v_release_v = value;
-      else if (name == "tau_byp_us") tau_byp_us = value;
-      else if (name == "tau_filt_us") tau_filt_us = value;
-      else if (name == "tau_off_us") tau_off_us = value;
-      else if (name == "iq0_na") iq0_na = value;
-      else if (name == "iq_line_na_per_v") iq_line_na_per_v = value;
-      else if (name == "iq_tc_na_per_c") iq_tc_na_per_c = value;
-      else if (name == "ioff_na") ioff_na = value;
+      if (name == "vref0_v") begin vref0_v = value; index = 0; end
+      else if (name == "line_v_per_v") begin line_v_per_v = value; index = 1; end
+      else if (name == "tc1_v_per_c") begin tc1_v_per_c = value; index = 2; end
+      else if (name == "tc2_v_per_c2") begin tc2_v_per_c2 = value; index = 3; end
+      else if (name == "line_tc_v_per_v_c") begin line_tc_v_per_v_c = value; index = 4; end
+      else if (name == "t_delay_us") begin t_delay_us = value; index = 5; end
+      else if (name == "tau_core_us") begin tau_core_us = value; index = 6; end
+      else if (name == "v_release_v") begin v_release_v = value; index = 7; end
+      else if (name == "tau_byp_us") begin tau_byp_us = value; index = 8; end
+      else if (name == "tau_filt_us") begin tau_filt_us = value; index = 9; end
+      else if (name == "tau_off_us") begin tau_off_us = value; index = 10; end
+      else if (name == "iq0_na") begin iq0_na = value; index = 11; end
+      else if (name == "iq_line_na_per_v") begin iq_line_na_per_v = value; index = 12; end
+      else if (name == "iq_tc_na_per_c") begin iq_tc_na_per_c = value; index = 13; end
+      else if (name == "ioff_na") begin ioff_na = value; index = 14; end
       else $fatal(1, "burl_model: unknown parameter %s in %s", name, path);
+      if (seen[index]) $fatal(1, "burl_model: %s given twice in %s", name, path);
+      seen[index] = 1'b1;
     end
     $fclose(fd);
-    if (count != 15) $fatal(1, "burl_model: %0d of 15 parameters in %s", count, path);
+    if (seen != '1) $fatal(1, "burl_model: parameters missing in %s (found %b)", path, seen);
   endtask
 
   string path;

@@ -333,16 +333,31 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    every node (ngspice's rshunt), and with 96 fF raised to 0.5 pF on SUA and
    SUAB two of them still failed. So the sign-off configuration sets
    rshunt=1e15 for every bench. It adds 1 fS to each node: under 4 pA in
-   all at 3.6 V, 1 % of the off current at fast. **Open:** the next
-   clean-clone run (commit b885b0e) still lost three other mc samples at tt
-   (seeds 7, 15 and 19) and the tc bench at tt and fast to the same
-   collapse, so the shunt does not cure it either. With the reference
-   sink's foot switch gated by VDDL instead of EN_CORE the three samples ran
-   clean but tc at tt did not (scratch runs of those decks). The collapse
-   always sits at the start-up's release, where the SUA bypass opens and
-   VREF_RAW steps on the extracted core's femtofarad nodes; which runs it
-   hits moves with the step size and the mismatch draw. Until it is cured,
-   signoff run signoff/burl.toml ends SIGNOFF FAIL.
+   all at 3.6 V, 1 % of the off current at fast. The next clean-clone run
+   (commit b885b0e) still lost three other mc samples at tt (seeds 7, 15
+   and 19), tc at tt and fast, stab at tt, two ramp_mc samples at 3.6 V,
+   one mc_corners sample at tt and fast, and ramp_novddl at tt. Cause,
+   found by wrapping the kit's compiled PSP model so that it reports the
+   first instance that returns a non-finite residual: a Newton iterate runs
+   away to hundreds of kilovolts (the SUA bypass PMOS of burl_filt with its
+   terminals near -3.6e5 V in mc sample 7 at 115.95 us, a level shifter's
+   PMOS near 2.4e7 V at the first solve of stab's optran), the model returns
+   NaN there, and every later step inherits it, so the step is cut to 1e-18
+   s. The PSP code has no limiting of its Newton steps, and with the
+   default VNTOL of 1 uV the nodes that sit near 0 V (EN_CORE's buffer,
+   ENLB) rarely meet their tolerance, so the solver iterates on until a
+   step runs away; the node that ngspice names is only the first of the
+   NaN nodes. Fix: VNTOL of 50 uV in every bench (signoff/burl.toml [spice];
+   a 1 V node already converges to 100 uV through RELTOL, so the settled
+   figures do not move). All eleven failed runs then ran clean from their
+   own decks. Stab's bypass-on start, whose first solve at full supply still
+   diverged at tt with a 5 us optran step (and at fast with 8 to 10 us),
+   takes a 6 us step, clean at tt, slow and fast. Runs of ngspice are
+   deterministic, so a deck that is clean stays clean until the circuit or
+   the deck changes. Tried before and left out: the reference sink's foot
+   switch on ENH (cured stab at tt, broke tc at fast), a 1e12 to 1e14 ohm
+   shunt, CHGTOL 1e-16, ITL4 50, KLU, MAXORD 1, nodesets and gmin or source
+   stepping ahead of optran.
 29. **Two block benches fell behind the design.** blk_bias still
    instantiated burl_bias without its new VP port, and blk_filt checked that
    VOUT reached VIN within 1.2 ms, under six time constants of the larger
@@ -358,8 +373,11 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    VREF_RAW sense, and MP3's leakage lifts X. With MN2C gated by VN (the
    balance sense dead), the starved states 29 and 30 at slow recovered in
    0.33 and 1.32 ms through the current sense. The two detectors cover each
-   other, which is the intent; the circuit fault that moves a figure of the
-   model comes with the model (signoff/pending, fault-model).
+   other, which is the intent. The circuit fault that moves a figure of the
+   model is a top-level slip instead: burl_filt's VIN and VOUT swapped in
+   spice/burl.spice (tests/faults/filter_ports_swapped.patch), which puts Cf
+   on VREF_RAW and drops the model's filter time constant to 28, 37 and 18 us
+   at tt, slow and fast, under the 60 us of row model_filter.
 
 ## Crossings run outside CI
 
