@@ -21,6 +21,8 @@ let vref_raw = v(xdut.vref_raw)
 let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 wrdata noise_op.dat vref_raw icopy
 noise v(vref) vdd dec 20 10 100k
+setplot noise1
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 wrdata noise.dat onoise_total
 .endc

@@ -27,7 +27,7 @@ def main(argv):
     ax1.set_ylim(-0.05, 1.2)
     ax1.grid(alpha=0.3)
     ax1.legend(loc="lower right", fontsize=8)
-    ax1.set_title("BURL wake-up at typical (tt, 3.3 V, 27 C), schematic, bench wake")
+    ax1.set_title("BURL wake-up at typical (tt, 3.3 V, 27 C), extracted burl_core, bench wake")
     ax2.plot(t, post.column(cols, "en_core"), lw=0.8, label="EN_CORE")
     ax2.plot(t, post.column(cols, "ready"), lw=1.2, label="READY")
     ax2.set_ylabel("V")

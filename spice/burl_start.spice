@@ -13,9 +13,11 @@ XMN2E S0C VREF S1 VSS sg13_hv_nmos w=0.3u l=7.5u ; segment 4 of 4, on VREF
 XMN2C S1 VP S4 VSS sg13_hv_nmos w=8u l=1u ; clamp balance: 8x a core unit's W/L at VGS = VP, so it limits the sense only once VP sits 140 mV or more under VN (clamp loop out of balance), and X rises
 XMN3 S4 ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; enable foot of the sense branch, open while ENH is low
 XMP4 X ENH VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; preset: X high while off, so the next enable pulls at once
+XCX X VSS cap_cmim w=4u l=4u ; 25 fF: X swings at nA rates, so its fall at the release takes microseconds and each solver step sees a small move (design notes entry 28)
 * second ratioed stage
 XMN4 Y X VSS VSS sg13_hv_nmos w=0.3u l=2u ; turns on as X rises past 0.5 V; sinks far more than MP5
 XMP5 Y VB E1 VDD sg13_hv_pmos w=0.3u l=4u ; load, as MP3: restores Y high once X is low; no current then
+XCY Y VSS cap_cmim w=4u l=4u ; 25 fF, as on X: Y's rise at the release takes a few microseconds
 * bias-current sense
 XMP6 Z VB E1 VDD sg13_hv_pmos w=8u l=4u ; two core units: 40 to 50 nA live, at least 2x the reference at every corner
 XMN6A Z VDDL S2A VSS sg13_hv_nmos w=0.3u l=10u ; reference sink, gate on VDDL: 0.05 nA at slow, 1.9 nA typical, 19 nA at fast

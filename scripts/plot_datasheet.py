@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Datasheet curves from a signoff sim run of benches tc, psrr and noise"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import post  # noqa: E402
+
+import matplotlib  # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = (("tt", "tt, 3.3 V, 27 C"), ("slow", "ss, 2.0 V, 0 C"), ("fast", "ff, 3.6 V, 70 C"))
+SOURCE = "extracted burl_core in the schematic macro, make datasheet-plots"
+
+
+def corner_dir(spec, bench, corner):
+    path = os.path.join(spec, bench, corner)
+    if not os.path.isdir(path):
+        raise SystemExit("plot_datasheet: no run folder %s" % path)
+    return path
+
+
+def vref_against_temperature(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner, label in CORNERS:
+        path = corner_dir(spec, "tc", corner)
+        points = []
+        for name in os.listdir(path):
+            if name.startswith("tc_") and name.endswith(".dat"):
+                cols = post.read_table(os.path.join(path, name))
+                points.append((float(name[3:-4]), post.settled(post.column(cols, "time"), post.column(cols, "vref"))))
+        if not points:
+            raise SystemExit("plot_datasheet: no tc tables in %s" % path)
+        points.sort()
+        temps = [p[0] for p in points]
+        if temps[0] > 0 or temps[-1] < 70:
+            raise SystemExit("plot_datasheet: tc at %s reaches only %g to %g C" % (corner, temps[0], temps[-1]))
+        vals = [p[1] for p in points]
+        tc = post.box_tc_ppm(temps, vals)
+        ax.plot(temps, vals, "o-", ms=3, label="%s (%.0f ppm/C)" % (label.rsplit(",", 1)[0], tc))
+        print("vref_temp: %s %d temperatures, %.1f ppm/C" % (corner, len(temps), tc))
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("VREF (V)")
+    ax.set_title("Settled VREF against temperature\n(%s)" % SOURCE, fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "vref_temp.png"), dpi=90)
+
+
+def rejection(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner, label in CORNERS:
+        cols = post.read_table(os.path.join(corner_dir(spec, "psrr", corner), "psrr.dat"))
+        freq = post.column(cols, "frequency")
+        real, imag = post.column(cols, "vref"), post.column(cols, "vref.imag")
+        db = [-20 * math.log10(math.hypot(r, i)) for r, i in zip(real, imag)]
+        ax.semilogx(freq, db, label=label)
+        print("psrr: %s worst %.2f dB" % (corner, min(db)))
+    ax.axhline(25, color="k", lw=0.8, ls="--", label="limit 25 dB")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("supply rejection (dB)")
+    ax.set_title("Supply rejection, VDD to VREF\n(%s)" % SOURCE, fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "psrr.png"), dpi=90)
+
+
+def noise_density(spec, out):
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for corner, label in CORNERS:
+        cols = post.read_table(os.path.join(corner_dir(spec, "noise", corner), "noise_density.dat"))
+        freq = post.column(cols, "frequency")
+        density = [x * 1e9 for x in post.column(cols, "onoise_spectrum")]
+        ax.loglog(freq, density, label=label)
+        print("noise: %s %.0f nV/rtHz at %.0f Hz" % (corner, density[0], freq[0]))
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("VREF noise (nV/rtHz)")
+    ax.set_title("Output noise density at VREF\n(%s)" % SOURCE, fontsize=9)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(os.path.join(out, "noise.png"), dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: plot_datasheet.py SPEC_FOLDER OUT_FOLDER")
+    vref_against_temperature(argv[1], argv[2])
+    rejection(argv[1], argv[2])
+    noise_density(argv[1], argv[2])
+
+
+if __name__ == "__main__":
+    main(sys.argv)

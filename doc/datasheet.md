@@ -1,0 +1,151 @@
+# BURL datasheet
+
+BURL is a power-gated nanoamp voltage reference macro for the always-on
+domain of a coin-cell SoC, on IHP SG13G2 (the open kit ihp-sg13g2). It gives
+VREF near 1.0 V from a 2.0 to 3.6 V supply over 0 to 70 C, draws about
+140 nA while on and well under 1 nA while off, and raises READY 64 cycles of
+the 32.768 kHz sleep clock after enable. No trim is applied. The reference is
+a subthreshold PTAT bias generator with a clamp OTA, mirrored into a
+12:12:12:1:1:1:1 stack of subthreshold NMOS whose gate-source differences add
+a PTAT sum to the CTAT gate-source voltage of the base device. A start-up
+circuit, an rhigh and cap_cmim low-pass with bypass gates, two level shifters
+and a small SystemVerilog wake sequencer complete the macro.
+
+## Pins
+
+The SoC sees the analog macro (spice/burl.spice) together with the wake
+sequencer (rtl/burl_seq.sv).
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 2.0 to 3.6 V | macro supply (sg13_hv devices only) |
+| VDDL | supply | 1.2 V, always on | sequencer and level-shifter inputs; may come after VDD |
+| VSS | ground | | common ground and substrate |
+| CLK | input | VDDL | 32.768 kHz sleep clock |
+| RST_N | input | VDDL | asynchronous reset, active low; release it in step with CLK |
+| EN | input | VDDL | enable, synchronous to CLK |
+| READY | output | VDDL | high from edge 64 after EN is sampled high; VREF is then settled |
+| VREF | output | VDD | reference voltage, for a load of up to 2 pF (no DC load) |
+
+The sequencer drives the macro's EN_CORE and BYP pins. EN_CORE and BYP rise
+at edge 0, the first rising CLK edge that samples EN high. BYP falls at edge
+48, which releases the filter's bypass, and READY rises at edge 64 (1.953 ms)
+and stays high. EN low clears all three outputs at the next edge, and a new
+EN restarts at edge 0.
+
+## Electrical characteristics
+
+Unless noted, the figures come from run A (`make test` on a clean clone of
+commit 59dd3c8), in which every macro bench simulates the drawn burl_core,
+extracted with its capacitances, inside the otherwise schematic macro. The
+corners are tt (3.3 V, 27 C), ss with worst-case resistors and capacitors
+(slow: 2.0 V, 0 C) and ff with best-case passives (fast: 3.6 V, 70 C), with
+VDDL at 1.2, 1.08 and 1.32 V. Min and max are the extremes over those three
+corners. Mismatch figures use fixed-seed samples of the kit's mismatch
+models.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run A, bench wake |
+| VREF temperature coefficient | box method, 0 to 70 C | 148.2 | 160.7 | 176.0 | ppm/C | extracted core, run A, bench tc |
+| VREF line regulation | 2.0 to 3.6 V, 27 C | 0.012 | 0.012 | 0.036 | mV/V | model fitted to the extracted core, make model-params |
+| Supply rejection | worst from DC to 100 kHz | 27.37 | 29.81 | 31.68 | dB | extracted core, run A, bench psrr |
+| Supply rejection at DC | 10 mHz | 80.5 | 87.3 | 87.3 | dB | extracted core, make datasheet-plots |
+| Output noise | 10 Hz to 100 kHz, filter in | 71.1 | 75.4 | 82.2 | uVrms | .noise estimate, extracted core, run A, bench noise |
+| Supply current, on | settled | | 139.9 | | nA | extracted core, run A, bench iq (tt only) |
+| Supply current, on | 3.3 V, 27 C, at each process corner | 130.4 | 139.3 | 156.5 | nA | model fitted to the extracted core, make model-params |
+| Supply current, off | EN low, 70 C | 0.0058 | 0.029 | 0.253 | nA | extracted core, run A, bench ioff |
+| Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.42 | 0.65 | nA | extracted core, run A, bench ramp_novddl |
+| Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run A, bench bias |
+| Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.369 | 0.405 | 1.474 | ms | extracted core, run A, bench ramp_fast |
+| Start-up time, mismatch | 10 samples a corner at 2.0 and 3.6 V | 0.313 | | 1.565 | ms | extracted core, run A, bench ramp_mc |
+| Recovery from any held state | 31 states of VB, VN, VP, VREF_RAW, VREF | 0.145 | | 1.479 | ms | extracted core, run A, bench anystate |
+| VREF error when READY rises | against its settled value | 0.0041 | 0.0066 | 0.047 | % | extracted core, run A, bench wake |
+| READY edge | after edge 0 | 64 | 64 | 64 | cycles | run A, bench wake |
+| Clamp loop phase margin | worst of bypass on and off | 57.0 | 61.5 | 65.3 | deg | schematic open-loop copy, run A, bench stab |
+| Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 104.8 | 169.7 | 244.2 | us | model fitted to the extracted core, make model-params |
+| Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run A, bench blk_start (tt only) |
+| Core area | burl_core as drawn | | 37495 | | um2 | layout/burl_core.py, signoff run signoff/burl_core.toml |
+| Sequencer area | standard cells, routed | | 894.5 | | um2 | OpenROAD flow, run A, bench flow |
+| Sequencer leakage | slow corner, 1.08 V, 125 C (an upper bound) | | 44.3 | | nW | OpenROAD flow, run A, bench flow |
+
+The supply rejection's worst point sits near the clamp loop's crossover at 3
+to 5 kHz, where the filter has only begun to act. The sequencer's leakage is
+drawn from VDDL, not VDD, and comes from the flow's slow Liberty corner at
+125 C, so it overstates the leakage over 0 to 70 C.
+
+## Curves
+
+![VREF against temperature](vref_temp.png)
+
+VREF against temperature at the three corners, from `make datasheet-plots`
+(bench tc at 10 C steps on the extracted core). The real-number model gives
+the same curve at 1 C steps: its box-method coefficient is 160.3, 147.7 and
+175.7 ppm/C at tt, slow and fast (bench model).
+
+![Supply rejection against frequency](psrr.png)
+
+![Output noise density](noise.png)
+
+Supply rejection and output noise density at VREF, from `make
+datasheet-plots` (benches psrr and noise on the extracted core). The noise is
+a .noise estimate around the operating point. The devices are silent in
+ngspice's transient, so no transient noise figure is given.
+
+![Wake-up at typical](wake.png)
+
+The wake-up at typical with the sequencer running in the simulation
+(`make wake-plot`, bench wake on the extracted core). VREF follows VREF_RAW
+through the bypass until BYP falls at edge 48 and is settled when READY
+rises at edge 64.
+
+![The drawn core](burl_core.png)
+
+burl_core as drawn by layout/burl_core.py, 275.2 x 136.2 um.
+
+## Using the macro
+
+Gate every consumer of VREF with READY. Before READY, VREF may still be
+moving by more than 1 %, and while EN is low VREF is held at VSS. VREF has no
+drive for a DC load: it comes through the 12.5 MOhm filter resistor, so any
+load must be a capacitance or a high-impedance input.
+
+VDDL may come up after VDD. With VDDL absent, both level shifters hold the
+core off, and the macro draws under 1 nA from VDD. Once VDDL rises, the
+sequencer can enable the macro as usual.
+
+The start-up senses VREF_RAW, the clamp loop's balance and the mirror
+current, so the core recovers from any state while enabled, a collapse
+included, within 1.5 ms at the worst corner.
+
+## Deviations from the architecture
+
+- The base device MN18 is 32 fingers of 0.3 um at L 32 um, not a unit. On
+  this kit the stack's flat-TC level with a unit base device is near 0.89 V,
+  and the larger device's higher threshold lifts VREF to about 0.96 V at
+  typical.
+- Rf is 12.5 MOhm and Cf 11.4 pF, a filter corner near 1 kHz. A larger
+  filter slows the core's settling while a bypass hangs Cf on VREF_RAW and
+  missed the start-up and drift rows at slow.
+- The start-up has a second detector, a mirror-current sense, so that the
+  zero-current state cannot hold while enabled.
+
+## What is not met
+
+| row | limit | worst figure | status |
+|---|---|---|---|
+| gate_oxide (worst gate voltage over VDD) | at most 1.0 | 1.051 (slow) | nanosecond overshoots on the level shifters' edges; every DC level stays within the rails |
+| enlb_swing (highest ENLB) | at most 1.32 V | 1.337 V (fast) | a nanosecond overshoot of the en shifter's input inverter |
+| tc_typ (stretch) | at most 100 ppm/C | 160.7 ppm/C (tt) | printed, gates nothing |
+
+The list of open rows with their reasons is signoff/pending. The design
+failures met on the way, with their causes and fixes, are in
+doc/design-notes.md.
+
+## Longer runs
+
+`make mc-long` runs 20 mismatch samples of VREF and of the 10 us ramp at
+every corner, `make crossings` runs the block benches and the main benches at
+eight crossing corners of process, passives, supply and temperature, and
+`make model-params` refits the model at each corner. Their results, failures
+too, are recorded in doc/design-notes.md.
