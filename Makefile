@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit dead-core signoff-run wake-plot layout-plot datasheet-plots mc-long crossings model-params clean
+.PHONY: all test unit dead-core signoff-run wake-plot layout-plot datasheet-plots tc-model mc-long crossings model-params clean
 
 all: build/rtl/burl_seq.vvp build/stab/burl_open.spice build/layout/burl_core.gds
 
@@ -85,3 +85,8 @@ model-params: all
 datasheet-plots: all build/venv/bin/python
 	-$(SIGNOFF) sim signoff/burl.toml tc psrr noise --corner tt,slow,fast --out build/datasheet
 	build/venv/bin/python scripts/plot_datasheet.py build/datasheet/spec doc
+
+# the model's VREF over 0 to 70 C in 1 C steps at 2.0, 3.3 and 3.6 V, from the
+# committed parameter files (tables in build/tc_model)
+tc-model:
+	$(PYTHON) scripts/tc_model.py

@@ -45,15 +45,8 @@ wrdata bias.dat vref vref_raw s7 ib5 icopy
 """
 
 
-# the macro's blocks other than the core, as their schematics (the core comes
-# from $SIGNOFF_NETLIST, drawn or not)
-BLOCKS = "\n".join(".include " + os.path.abspath("spice/%s.spice" % name)
-                   for name in ("burl_ls", "burl_start", "burl_filt"))
-
-
-# the kit's standard cells, for the logic drivers
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+BLOCKS = post.MACRO_BLOCKS
+STDCELLS = post.STDCELLS
 
 
 class NetlistError(Exception):

@@ -83,12 +83,8 @@ wrdata {name}.dat vref vref_raw sua en_core vdd idd icopy
 .end
 """
 
-# the macro's blocks other than the core, as their schematics
-BLOCKS = "\n".join(".include " + os.path.abspath("spice/%s.spice" % name)
-                   for name in ("burl_ls", "burl_start", "burl_filt"))
-
-STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+BLOCKS = post.MACRO_BLOCKS
+STDCELLS = post.STDCELLS
 
 
 # ---- runs -----------------------------------------------------------------------

@@ -35,6 +35,15 @@ class BenchError(Exception):
 
 # ---- reading ----------------------------------------------------------------
 
+# the macro's blocks other than the core, as their schematics, for the
+# command benches (the core comes from $SIGNOFF_NETLIST, drawn or not)
+MACRO_BLOCKS = "\n".join(".include " + os.path.abspath("spice/%s.spice" % name)
+                         for name in ("burl_ls", "burl_start", "burl_filt"))
+
+# the kit's standard cells, for the logic drivers
+STDCELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
 def read_table(path):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames).
 

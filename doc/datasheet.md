@@ -144,8 +144,16 @@ doc/design-notes.md.
 
 ## Longer runs
 
+`make tc-model` runs the real-number model over 0 to 70 C in 1 C steps at
+2.0, 3.3 and 3.6 V with each corner's parameter file. Its box-method
+coefficients are 160.0 to 162.0 ppm/C at tt, 147.3 to 149.6 at slow and
+175.6 to 176.0 at fast, and VREF spans 0.9567 to 0.9677 V at tt. The model
+agrees with the transistors within 0.04 mV at a point outside its fit
+(bench model).
+
 `make mc-long` runs 20 mismatch samples of VREF and of the 10 us ramp at
 every corner, `make crossings` runs the block benches and the main benches at
 eight crossing corners of process, passives, supply and temperature, and
 `make model-params` refits the model at each corner. Their results, failures
-too, are recorded in doc/design-notes.md.
+too, are recorded in doc/design-notes.md. The run of `make mc-long` has not
+reached its end yet (signoff/pending).

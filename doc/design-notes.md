@@ -51,8 +51,8 @@ of the mirror (about 3 nA released), and MN2, a 30 um long NMOS gated by
 VREF_RAW for half its length and by VREF for the other half, in series
 with MN2C, an 8/1 um NMOS gated by VP. X high (VREF_RAW or VREF low, or VP
 far under VN with the clamp loop out of balance) pulls Y low through MN4. Hysteresis comes from the pull itself: while pulling, each core
-unit carries 2 to 10 x I_B, so VREF_RAW must pass 0.84 V at typical to
-release, and then fall to about 0.62 V to fire again. The second detector
+unit carries 2 to 10 x I_B, so VREF_RAW must pass 0.86 V at typical to
+release, and then fall to about 0.60 V to fire again. The second detector
 senses the mirror current: node Z sits between MP6 (two core units, 40 to
 50 nA live) and a reference sink of six 0.3/10 um NMOS gated by VDDL over a
 2/1 um diode, switched by EN_CORE. The sink carries 0.05 nA at slow, 1.9 nA
@@ -356,8 +356,24 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    deterministic, so a deck that is clean stays clean until the circuit or
    the deck changes. Tried before and left out: the reference sink's foot
    switch on ENH (cured stab at tt, broke tc at fast), a 1e12 to 1e14 ohm
-   shunt, CHGTOL 1e-16, ITL4 50, KLU, MAXORD 1, nodesets and gmin or source
-   stepping ahead of optran.
+   shunt, CHGTOL 1e-16, ITL4 50, KLU, nodesets and gmin or source stepping
+   ahead of optran. The next clean-clone run (run A, commit 59dd3c8) lost
+   mismatch sample 10 at tt (benches mc and mc_corners) and sample 4 at
+   fast to the same runaway at the release, so the VNTOL change had only
+   moved the failures. Cause: X and Y sit between two saturated current
+   sources, so their only conductance is a few femtofarads over the step.
+   When X falls 1.3 V within one 1 us step, a Newton update there is the
+   current imbalance over that tiny conductance, volts at a time, and the
+   iterate leaves the model's range. Fix: a 25 fF cap_cmim on X and on Y,
+   which makes their edges at the release take microseconds and each update
+   a fifth of the size. In scratch decks of the mismatch bench cut at
+   250 us, 52 runs with the caps (seeds 1 to 20 at tt and fast, 1 to 12 at
+   slow) ran clean, against 2 failures in 24 runs without them (seeds 1 to
+   12 at tt and fast), at 4 % more time steps. Backward Euler (MAXORD 1)
+   also ran 24 of 24 clean, but with 3.4 times the time steps. With the
+   caps the start-up releases at 0.862 V and fires again at 0.604 V at tt
+   (bench blk_start, schematic), against 0.837 and 0.622 V before, and its
+   released current is unchanged at 4.75 nA.
 29. **Two block benches fell behind the design.** blk_bias still
    instantiated burl_bias without its new VP port, and blk_filt checked that
    VOUT reached VIN within 1.2 ms, under six time constants of the larger
@@ -378,6 +394,31 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    spice/burl.spice (tests/faults/filter_ports_swapped.patch), which puts Cf
    on VREF_RAW and drops the model's filter time constant to 28, 37 and 18 us
    at tt, slow and fast, under the 60 us of row model_filter.
+
+31. **Gate voltages a few percent past VDD, and ENLB past VDDL, on logic
+   edges** (rows gate_oxide and enlb_swing, bench wake, extracted core).
+   The worst device is the bypass shifter's MN2 at every corner: when BYP
+   falls, the kit buffer's 0.1 ns edge drives BYPL 0.10 to 0.13 V under VSS
+   through MP0's and MN0's gate-drain charge while BYPH still sits at VDD
+   (1.051 x VDD at slow, 1.036 at tt and fast). ENLB peaks at 1.3375 V at
+   fast on the enable edge. Three attempts, each on the wake bench:
+   (1) a 1.25 MOhm rhigh and 96 fF cap_cmim ahead of the shifter's input
+   inverter (130 ns edges): 1.021 x VDD at slow, the worst now VREF_RAW 42 mV
+   under VSS at the enable edge, and ENLB 1.3203 V at fast in a scratch deck;
+   (2) a 5 MOhm and 0.6 pF input filter with MN0 at 0.3/4 um: 1.011 at slow
+   and 1.003 at fast (SUAB 11 mV over VDD at the start of the pull), ENLB
+   1.32003 V at fast;
+   (3) as (2) with C1 and C2 at 0.6 pF and MP0 at 4/0.5 um: 1.0107 at slow,
+   1.0072 at tt, 1.0026 at fast, ENLB 1.32001 V at fast (12 uV over), with
+   blk_ls and ramp_novddl still met and A to Y in 2.3 to 6.9 us.
+   None meets either row, so burl_ls is unchanged. What is left lies
+   outside the shifters: VREF_RAW dips 21 to 74 mV under VSS when the core's
+   off switch lets go of it (the drawn core couples it to the OTA's inner
+   drain and to ENLB), SUAB rises about 10 mV over VDD as the pull starts,
+   and X and Z move 3 to 9 mV past the rails as their presets let go. Both
+   rows allow no excursion at all, and with VNTOL at 50 uV even a quiet
+   shifter's YB rests 20 uV under VSS at fast. The rows stay open with these
+   attempts; the best figures are 1.0107 x VDD and 1.32001 V (attempt 3).
 
 ## Crossings run outside CI
 
