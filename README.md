@@ -68,27 +68,26 @@ doc/design_review.rst.
 
 ## Results
 
-The figures below come from run A, `make test` on a clean clone of commit
-59dd3c8, with the drawn burl_core extracted inside the otherwise schematic
-macro (stab breaks the loop in a schematic copy). Run A ended SIGNOFF FAIL:
-besides the two open rows below, mismatch sample 10 at tt (benches mc and
-mc_corners) and sample 4 at fast stopped on ngspice's "timestep too small"
-at the start-up's release, a Newton runaway in the kit's PSP model that 25 fF
-on the start-up's sense nodes now prevents (doc/design-notes.md, entry 28).
-The full characteristics, with min, typ and max, are in doc/datasheet.md.
+The figures below come from run B, `make test` on a clean clone of commit
+5eba40d, with the drawn burl_core extracted inside the otherwise schematic
+macro (stab breaks the loop in a schematic copy). Run B ended SIGNOFF OPEN
+for signoff/burl.toml, with only gate_oxide and enlb_swing open, and
+SIGNOFF PASS for signoff/burl_core.toml. The full characteristics, with min,
+typ and max, are in doc/datasheet.md.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | iq_on | at most 400 nA | 139.9 | - | - |
-| tc | at most 200 ppm/C | 160.7 | 148.2 | 176.0 |
+| vref_sigma | at most 2 % | 1.10 | - | - |
+| tc | at most 200 ppm/C | 160.7 | 148.3 | 176.0 |
 | psrr | at least 25 dB | 29.81 | 31.68 | 27.37 |
 | noise | at most 200 uVrms | 75.37 | 71.10 | 82.23 |
-| ready_settle | at most 0.5 % | 0.0066 | 0.047 | 0.0041 |
+| ready_settle | at most 0.5 % | 0.0066 | 0.055 | 0.0041 |
 | ioff (70 C) | at most 10 nA | 0.029 | 0.0058 | 0.25 |
 | function | 0.85 to 1.15 V | 0.9625 | 1.0003 | 0.9224 |
 | stability | at least 45 deg | 61.5 | 65.3 | 57.0 |
-| startup_fast | at most 2 ms | 0.405 | 1.474 | 0.369 |
-| startup_any_state | at most 2 ms | 0.86 | 1.48 | 0.60 |
+| startup_fast | at most 2 ms | 0.533 | 1.453 | 0.423 |
+| startup_any_state | at most 2 ms | 0.78 | 1.46 | 0.55 |
 | model (err_mv) | at most 2 mV | 0.026 | 0.023 | 0.037 |
 | ready_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - |

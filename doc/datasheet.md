@@ -35,8 +35,9 @@ EN restarts at edge 0.
 
 ## Electrical characteristics
 
-Unless noted, the figures come from run A (`make test` on a clean clone of
-commit 59dd3c8), in which every macro bench simulates the drawn burl_core,
+Unless noted, the figures come from run B (`make test` on a clean clone of
+commit 5eba40d, which ended SIGNOFF OPEN with only the two rows under "What
+is not met" open), in which every macro bench simulates the drawn burl_core,
 extracted with its capacitances, inside the otherwise schematic macro. The
 corners are tt (3.3 V, 27 C), ss with worst-case resistors and capacitors
 (slow: 2.0 V, 0 C) and ff with best-case passives (fast: 3.6 V, 70 C), with
@@ -46,28 +47,30 @@ models.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run A, bench wake |
-| VREF temperature coefficient | box method, 0 to 70 C | 148.2 | 160.7 | 176.0 | ppm/C | extracted core, run A, bench tc |
+| VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run B, bench wake |
+| VREF spread under mismatch | one sigma over mean, 30 samples, tt | | 1.10 | | % | extracted core, run B, bench mc |
+| VREF under mismatch | 10 samples a corner | 0.9009 | | 1.0234 | V | extracted core, run B, bench mc_corners |
+| VREF temperature coefficient | box method, 0 to 70 C | 148.3 | 160.7 | 176.0 | ppm/C | extracted core, run B, bench tc |
 | VREF line regulation | 2.0 to 3.6 V, 27 C | 0.012 | 0.012 | 0.036 | mV/V | model fitted to the extracted core, make model-params |
-| Supply rejection | worst from DC to 100 kHz | 27.37 | 29.81 | 31.68 | dB | extracted core, run A, bench psrr |
+| Supply rejection | worst from DC to 100 kHz | 27.37 | 29.81 | 31.68 | dB | extracted core, run B, bench psrr |
 | Supply rejection at DC | 10 mHz | 80.5 | 87.3 | 87.3 | dB | extracted core, make datasheet-plots |
-| Output noise | 10 Hz to 100 kHz, filter in | 71.1 | 75.4 | 82.2 | uVrms | .noise estimate, extracted core, run A, bench noise |
-| Supply current, on | settled | | 139.9 | | nA | extracted core, run A, bench iq (tt only) |
+| Output noise | 10 Hz to 100 kHz, filter in | 71.1 | 75.4 | 82.2 | uVrms | .noise estimate, extracted core, run B, bench noise |
+| Supply current, on | settled | | 139.9 | | nA | extracted core, run B, bench iq (tt only) |
 | Supply current, on | 3.3 V, 27 C, at each process corner | 130.4 | 139.3 | 156.5 | nA | model fitted to the extracted core, make model-params |
-| Supply current, off | EN low, 70 C | 0.0058 | 0.029 | 0.253 | nA | extracted core, run A, bench ioff |
-| Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.42 | 0.65 | nA | extracted core, run A, bench ramp_novddl |
-| Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run A, bench bias |
-| Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.369 | 0.405 | 1.474 | ms | extracted core, run A, bench ramp_fast |
-| Start-up time, mismatch | 10 samples a corner at 2.0 and 3.6 V | 0.313 | | 1.565 | ms | extracted core, run A, bench ramp_mc |
-| Recovery from any held state | 31 states of VB, VN, VP, VREF_RAW, VREF | 0.145 | | 1.479 | ms | extracted core, run A, bench anystate |
-| VREF error when READY rises | against its settled value | 0.0041 | 0.0066 | 0.047 | % | extracted core, run A, bench wake |
-| READY edge | after edge 0 | 64 | 64 | 64 | cycles | run A, bench wake |
-| Clamp loop phase margin | worst of bypass on and off | 57.0 | 61.5 | 65.3 | deg | schematic open-loop copy, run A, bench stab |
-| Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 104.8 | 169.7 | 244.2 | us | model fitted to the extracted core, make model-params |
-| Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run A, bench blk_start (tt only) |
+| Supply current, off | EN low, 70 C | 0.0058 | 0.029 | 0.253 | nA | extracted core, run B, bench ioff |
+| Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.42 | 0.65 | nA | extracted core, run B, bench ramp_novddl |
+| Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run B, bench bias |
+| Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.423 | 0.533 | 1.453 | ms | extracted core, run B, bench ramp_fast |
+| Start-up time, mismatch | 10 samples a corner at 2.0 and 3.6 V | 0.373 | | 1.536 | ms | extracted core, run B, bench ramp_mc |
+| Recovery from any held state | 31 states of VB, VN, VP, VREF_RAW, VREF | 0.298 | | 1.461 | ms | extracted core, run B, bench anystate |
+| VREF error when READY rises | against its settled value | 0.0041 | 0.0066 | 0.055 | % | extracted core, run B, bench wake |
+| READY edge | after edge 0 | 64 | 64 | 64 | cycles | run B, bench wake |
+| Clamp loop phase margin | worst of bypass on and off | 57.0 | 61.5 | 65.3 | deg | schematic open-loop copy, run B, bench stab |
+| Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 103.7 | 170.1 | 244.2 | us | model fitted to the extracted core, make model-params |
+| Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run B, bench blk_start (tt only) |
 | Core area | burl_core as drawn | | 37495 | | um2 | layout/burl_core.py, signoff run signoff/burl_core.toml |
-| Sequencer area | standard cells, routed | | 894.5 | | um2 | OpenROAD flow, run A, bench flow |
-| Sequencer leakage | slow corner, 1.08 V, 125 C (an upper bound) | | 44.3 | | nW | OpenROAD flow, run A, bench flow |
+| Sequencer area | standard cells, routed | | 894.5 | | um2 | OpenROAD flow, run B, bench flow |
+| Sequencer leakage | slow corner, 1.08 V, 125 C (an upper bound) | | 44.3 | | nW | OpenROAD flow, run B, bench flow |
 
 The supply rejection's worst point sits near the clamp loop's crossover at 3
 to 5 kHz, where the filter has only begun to act. The sequencer's leakage is
@@ -116,7 +119,7 @@ sequencer can enable the macro as usual.
 
 The start-up senses VREF_RAW, the clamp loop's balance and the mirror
 current, so the core recovers from any state while enabled, a collapse
-included, within 1.5 ms at the worst corner.
+included, within 1.46 ms at the worst corner.
 
 ## Deviations from the architecture
 

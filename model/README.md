@@ -109,12 +109,12 @@ temperature coefficient agrees with bench tc on transistors (161, 148 and
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| model.err_mv | 0.026 | 0.023 | 0.037 |
+| model.err_mv | 0.026 | 0.024 | 0.037 |
 | model.vref_v | 0.9625 | 1.0059 | 0.9170 |
 | model.tc_ppm | 160.3 | 147.7 | 175.7 |
 | model.line_mv_per_v | 0.012 | 0.031 | 0.036 |
 | model.t_delay_us | 5.9 | 24.9 | 4.1 |
-| model.tau_filt_us | 169.7 | 244.2 | 104.8 |
+| model.tau_filt_us | 170.1 | 244.2 | 103.7 |
 
 On a copy with tests/faults/filter_ports_swapped.patch applied, the bench
 gives tau_filt_us of 27.9, 36.8 and 18.2 us at tt, slow and fast, and row
