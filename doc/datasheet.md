@@ -158,5 +158,7 @@ agrees with the transistors within 0.04 mV at a point outside its fit
 every corner, `make crossings` runs the block benches and the main benches at
 eight crossing corners of process, passives, supply and temperature, and
 `make model-params` refits the model at each corner. Their results, failures
-too, are recorded in doc/design-notes.md. The run of `make mc-long` has not
-reached its end yet (signoff/pending).
+too, are recorded in doc/design-notes.md. With 20 samples a corner, VREF
+spans 0.9009 to 1.0234 V, its one-sigma spread is 1.16 to 1.22 % of the
+mean at every corner, and the start-up takes 0.350 to 1.536 ms after a 10 us
+ramp, firing once in each of the 120 ramps.

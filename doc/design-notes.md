@@ -468,18 +468,19 @@ the first cut (ss at 3.6 V, ff at 2.0 V) are superseded by these.
 ## Mismatch with more samples (make mc-long)
 
 `make mc-long` runs benches mc_corners and ramp_mc with 20 fixed-seed
-samples (CI takes 10). It was started once this session (with -j 3, on the
-design before the iq and ramp benches went to a 1 us step) and stopped
-after 42 runs to free the cores for CI, so it is not complete:
+samples (CI takes 10), on the extracted core. Its full run on commit
+6a308e0 made all 180 runs with no failed simulation:
 
-| bench, corner | samples done | VREF, min to max | sigma/mean |
-|---|---|---|---|
-| mc_corners, tt | 18 of 20 | 0.941 to 0.985 V | 1.22 % |
-| mc_corners, slow | 19 of 20 | 0.979 to 1.023 V | 1.15 % |
-| mc_corners, fast | 0 | not reached | |
-| ramp_mc, every corner | 0 | not reached | |
+| bench, corner | samples | figure | min | max | mean, sigma |
+|---|---|---|---|---|---|
+| mc_corners, tt | 20 | VREF (V) | 0.9409 | 0.9853 | 0.9646, 1.19 % |
+| mc_corners, slow | 20 | VREF (V) | 0.9787 | 1.0234 | 1.0026, 1.16 % |
+| mc_corners, fast | 20 | VREF (V) | 0.9009 | 0.9447 | 0.9242, 1.22 % |
+| ramp_mc, tt, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.476 | 1.171 | |
+| ramp_mc, slow, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.640 | 1.536 | |
+| ramp_mc, fast, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.350 | 0.837 | |
 
-Every finished sample is inside 0.85 to 1.15 V. Samples 3 and 16 at tt
-stopped with 'timestep too small' at the start-up's release; both ran clean
-with the 1 us step that the benches now use (entry 28). The full run is
-still to be made (signoff/pending, mc-long).
+Every sample keeps VREF inside 0.85 to 1.15 V, starts within 2 ms after a
+10 us ramp and fires the start-up exactly once. An earlier, partial run (42
+runs, before the 1 us step and the caps on X and Y) lost samples 3 and 16 at
+tt to the release runaway of entry 28.
