@@ -79,8 +79,8 @@ layout-plot: build/layout/burl_core.gds
 SECOND_DRAW := 2
 CROSSINGS := sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 mc-long: all
-	-$(SIGNOFF) sim signoff/burl.toml mc mc_corners ramp_mc trim --samples 20 --out build/mc_long
-	-$(SIGNOFF) sim signoff/burl.toml mc mc_corners ramp_mc trim --samples 20 --seed $(SECOND_DRAW) --out build/mc_long_second
+	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim --samples 20 --out build/mc_long
+	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim --samples 20 --seed $(SECOND_DRAW) --out build/mc_long_second
 	-$(SIGNOFF) sim crossings/burl_crossings.toml trim --samples 2 --corner $(CROSSINGS) --out build/mc_long_crossings
 
 # crossings outside CI: every block bench and iq, ramp_fast and wake at the

@@ -824,6 +824,7 @@ def bench_trim(d):
                          % (sum(levels) / len(levels)))
     code, err = search_code(levels, VREFB_TARGET)
     step_max, step_min, wrong = trim_steps(levels)
+    emit("vref_v", vr0)
     emit("code", code)
     emit("vrefb_err_pct", abs(err))
     emit("vrefb_v", levels[code])
