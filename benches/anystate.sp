@@ -83,7 +83,7 @@ let kk = gvo[k]
 alterparam kvo = $&kk
 reset
 save v(vref) v(xdut.vref_raw) v(xdut.sua) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 2u 4.11m 0 5u
+tran 2u 4.11m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let sua = v(xdut.sua)

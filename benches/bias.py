@@ -36,7 +36,7 @@ cload vref 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.vref_raw) v({s7}) @{mn5}[ids] @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 2u 5m 0 5u
+tran 2u 5m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let s7 = v({s7})

@@ -23,7 +23,7 @@ cload vref 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.vref_raw) i(vdd) i(vddl) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 2u 7m 0 5u
+tran 2u 7m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]

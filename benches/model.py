@@ -49,7 +49,7 @@ RUNS_AT_ONCE = 3
 # Largest steps of a run's transient. The timestep can still collapse at the
 # start-up's release (design notes, entry 28), and a different bound moves
 # it, so a run that collapses is made once more with the second.
-STEPS = ("5u", "1u")
+STEPS = ("2u", "1u")
 
 
 class FitError(Exception):

@@ -26,9 +26,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) v(xdut.vref_raw) v(xdut.sua) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
 * the ramp's corners are breakpoints, so the solver's own error control
-* resolves the 10 us ramp and the start-up's release within 5 us steps
+* resolves the 10 us ramp and the start-up's release within 2 us steps
 let tstop = tramp + 4.05m
-tran 1u $&tstop 0 5u
+tran 1u $&tstop 0 2u
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]

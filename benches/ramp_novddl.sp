@@ -29,7 +29,7 @@ save v(vref) v(vrefb) v(xdut.vref_raw) v(xdut.enh) v(xdut.ebh) v(xdut.t0h) v(xdu
 * case absent: VDDL never rises within the run
 alterparam tvddl=10
 reset
-tran 2u 1.01m 0 5u
+tran 2u 1.01m
 let enh = v(xdut.enh)
 let ebh = v(xdut.ebh)
 let t0h = v(xdut.t0h)
@@ -41,7 +41,7 @@ wrdata novddl_absent.dat enh ebh t0h t5h vrefb i(vdd) t_vddl t_quiet
 * case late: VDDL 1 ms after the ramp; then the macro must come alive
 alterparam tvddl=1.01m
 reset
-tran 2u 5.1m 0 5u
+tran 2u 5.1m
 let enh = v(xdut.enh)
 let ebh = v(xdut.ebh)
 let t0h = v(xdut.t0h)

@@ -47,7 +47,7 @@ reset
 set codeset = 31
 foreach tc 30 0 10 20 40 50 60 70
   option temp=$tc
-  tran 2u 3.5m 0 5u
+  tran 2u 3.5m
   let vref = v(vref)
   let vrefb = v(vrefb)
   let vref_raw = v(xdut.vref_raw)

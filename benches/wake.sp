@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 set filetype=binary
 save all @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 2u 6m 0 5u
+tran 2u 6m
 let vref = v(vref)
 let vrefb = v(vrefb)
 let vref_raw = v(xdut.vref_raw)
