@@ -779,23 +779,6 @@ def code_levels(t, v, t_first, t_code, count=CODES, share=0.2, margin=0.05):
             for k in range(count)]
 
 
-def gray(k):
-    """Code held in slot k of a staircase that steps in Gray order."""
-    return k ^ (k >> 1)
-
-
-def staircase_by_code(t, vrefb, vref, t_first, t_code, count=CODES):
-    """VREFB and its ratio to VREF at each code of a Gray-order staircase,
-    indexed by code. The ratio leaves VREF's own drift out of the steps
-    between codes that the staircase visits far apart in time."""
-    out = code_levels(t, vrefb, t_first, t_code, count)
-    ref = code_levels(t, vref, t_first, t_code, count)
-    levels, gains = [0.0] * count, [0.0] * count
-    for k, (b, r) in enumerate(zip(out, ref)):
-        levels[gray(k)], gains[gray(k)] = b, b / r
-    return levels, gains
-
-
 def search_code(levels, target):
     """Code whose level lies nearest the target, and its error in percent."""
     code = min(range(len(levels)), key=lambda k: abs(levels[k] - target))
@@ -835,12 +818,12 @@ def bench_trim(d):
     vr0 = mean_window(t, vref, t0 - WINDOW, t0)
     if span_window(t, vref, t0 - WINDOW, t0) / vr0 > DRIFT_MAX:
         raise BenchError("VREF still moves over the 0.5 ms before the code steps")
-    levels, gains = staircase_by_code(t, vrefb, vref, t0, tc)
+    levels = code_levels(t, vrefb, t0, tc)
     if not 0.8 * VREFB_TARGET <= sum(levels) / len(levels) <= 1.25 * VREFB_TARGET:
         raise BenchError("buffer dead: VREFB averages %.4f V over the codes"
                          % (sum(levels) / len(levels)))
     code, err = search_code(levels, VREFB_TARGET)
-    step_max, step_min, wrong = trim_steps(gains)
+    step_max, step_min, wrong = trim_steps(levels)
     emit("vref_v", vr0)
     emit("code", code)
     emit("vrefb_err_pct", abs(err))
@@ -848,8 +831,8 @@ def bench_trim(d):
     emit("step_max_pct", step_max)
     emit("step_min_pct", step_min)
     emit("wrong_way", wrong)
-    emit("gain_min", gains[0])
-    emit("gain_max", gains[-1])
+    emit("gain_min", levels[0] / vr0)
+    emit("gain_max", levels[-1] / vr0)
     emit("vref_code_step_pct", largest_step_after(t, vref, [t0 + k * tc for k in range(1, CODES)], tc))
     emit("idd_buf_na", -mean_window(t, column(cols, "i(vdd)"), t0 - WINDOW, t0) * 1e9)
 

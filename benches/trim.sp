@@ -1,10 +1,8 @@
 BURL trim: VREFB at every code, one run a sample, buffer on
 * The macro wakes as in bench iq with EN_BUF high from the start, code 0,
 * 10 pF on VREFB. From 3.5 ms, once VREF has settled at slow too, the code
-* visits all 64 values, 30 us each, in Gray order, so that one pin changes at
-* a time: each pin's level shifter edge costs the solver more than the 30 us
-* that follow it. The core never sees the code, so VREF must hold still while
-* it steps.
+* steps through 0 to 63, 30 us a code. The core never sees the code, so VREF
+* must hold still while it steps.
 .include spice/burl.spice
 * supplies rise from 0 in 20 us (the run starts from the all-zero state)
 vdd vdd 0 pwl(0 0 20u {vdd})
@@ -14,15 +12,14 @@ xben en_core ens vddl 0 sg13g2_buf_1
 xbbuf en_buf ens vddl 0 sg13g2_buf_1
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
 xbbyp byp byps vddl 0 sg13g2_buf_1
-* slot k from 3.5 ms + k x 30 us holds code k xor (k >> 1): bit b is high
-* from slot 2^b for 2^(b+1) slots in every 2^(b+2); the code pins come
-* through 10 kOhm with 0.2 us edges
-vt0 t0s 0 pulse(0 {vddl} 3530u 0.2u 0.2u 59.8u 120u)
-vt1 t1s 0 pulse(0 {vddl} 3560u 0.2u 0.2u 119.8u 240u)
-vt2 t2s 0 pulse(0 {vddl} 3620u 0.2u 0.2u 239.8u 480u)
-vt3 t3s 0 pulse(0 {vddl} 3740u 0.2u 0.2u 479.8u 960u)
-vt4 t4s 0 pulse(0 {vddl} 3980u 0.2u 0.2u 959.8u 1920u)
-vt5 t5s 0 pwl(0 0 4460u 0 4460.2u {vddl})
+* code k from 3.5 ms + k x 30 us: bit b first rises at code 2^b; the code
+* pins come through 10 kOhm with 0.2 us edges
+vt0 t0s 0 pulse(0 {vddl} 3530u 0.2u 0.2u 29.8u 60u)
+vt1 t1s 0 pulse(0 {vddl} 3560u 0.2u 0.2u 59.8u 120u)
+vt2 t2s 0 pulse(0 {vddl} 3620u 0.2u 0.2u 119.8u 240u)
+vt3 t3s 0 pulse(0 {vddl} 3740u 0.2u 0.2u 239.8u 480u)
+vt4 t4s 0 pulse(0 {vddl} 3980u 0.2u 0.2u 479.8u 960u)
+vt5 t5s 0 pulse(0 {vddl} 4460u 0.2u 0.2u 959.8u 1920u)
 rt0 t0s t0 10k
 rt1 t1s t1 10k
 rt2 t2s t2 10k

@@ -125,9 +125,8 @@ def vrefb_against_code(spec, out):
         if not runs:
             raise SystemExit("plot_datasheet: no trim run at %s" % corner)
         cols = post.read_table(os.path.join(folder, runs[0], "trim.dat"))
-        levels, _ = post.staircase_by_code(post.column(cols, "time"), post.column(cols, "vrefb"),
-                                           post.column(cols, "vref"), post.column(cols, "t_code0")[0],
-                                           post.column(cols, "t_code")[0])
+        levels = post.code_levels(post.column(cols, "time"), post.column(cols, "vrefb"),
+                                  post.column(cols, "t_code0")[0], post.column(cols, "t_code")[0])
         ax.plot(range(len(levels)), levels, ".-", ms=3, lw=0.8, label="%s, %s" % (label, runs[0].replace("_", " ")))
         print("vrefb_code: %s %s, %.4f to %.4f V" % (corner, runs[0], levels[0], levels[-1]))
     ax.axhline(post.VREFB_TARGET, color="k", lw=0.8, ls="--", label="1.200 V")

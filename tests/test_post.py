@@ -48,19 +48,6 @@ class Trim(unittest.TestCase):
         for a, b in zip(got, levels):
             self.assertAlmostEqual(a, b, places=9)
 
-    def test_gray_staircase_is_read_by_code(self):
-        codes = [post.gray(k) for k in range(8)]
-        self.assertEqual(sorted(codes), list(range(8)))
-        self.assertTrue(all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:])))
-        # VREF drifts up 1 % over the staircase, VREFB is 1.1 + 0.01 x code times it
-        drift = [1.0 + 0.01 * k / 7 for k in range(8)]
-        vref_t, vref = self.staircase(drift)
-        _, vrefb = self.staircase([(1.1 + 0.01 * c) * d for c, d in zip(codes, drift)])
-        levels, gains = post.staircase_by_code(vref_t, vrefb, vref, 1e-3, 50e-6, count=8)
-        for c in range(8):
-            self.assertAlmostEqual(gains[c], 1.1 + 0.01 * c, places=9)
-            self.assertAlmostEqual(levels[c], (1.1 + 0.01 * c) * drift[codes.index(c)], places=9)
-
     def test_search_code_picks_nearest_in_both_orders(self):
         self.assertEqual(post.search_code([1.10, 1.19, 1.205, 1.30], 1.2)[0], 2)
         self.assertEqual(post.search_code([1.30, 1.205, 1.19, 1.10], 1.2)[0], 1)

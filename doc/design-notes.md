@@ -572,6 +572,43 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    that EN_BUF does not kick VREF; that is left for the next change of the
    buffer.
 
+42. **CI's wall time, and what a larger timestep costs.** The clean-clone
+   run of commit 0690a1b took 3588 s on 8 cores, against an aim of 30
+   minutes. Its spec stage is bound by throughput (about 7.7 cores busy),
+   and a run's time goes into the device models: a 1.5 ms piece of a trim
+   run at tt spent 21 of 28 s loading the matrix, for about 650 MOS (430 of
+   them the extracted core's fingers and dummies) and 445 rhigh. Tried,
+   each on scratch copies of the benches with `signoff sim`:
+   - A larger bound on the step of the settle-type benches. On bench mc at
+     tt (samples 1 and 2), bounds of 1, 2, 5 and 10 us took 61, 37, 26 and
+     24 s a run for the same VREF to six digits. A clean-clone run with a
+     5 us bound on every transient bench (commit 52b5e07) took 35.9 minutes,
+     1814 s of them in the spec stage, but 7 of about 250 runs stopped with
+     'timestep too small' at a logic net (ENH, ENLB, a code pin T0): tc at
+     slow, three trim runs (tt sample 5, slow sample 3 and one more),
+     ramp_mc at fast and 3.6 V sample 1, and two more trim figures. The
+     ramp_mc case ran clean with a 4 us bound or with trapezoidal
+     integration, and collapsed at ENH or EBLB with a smaller ABSTOL, GMIN
+     or a larger ITL4, so the collapse is not a property of one net. The
+     benches that stepped at 1 us now take steps of up to 2 us, and those
+     at 2 us stay there; `make mc-long` (below) is the check of that bound
+     over two draws.
+   - KLU in place of Sparse 1.3 took 13 % off a trim run and collapsed at
+     T0 in another sample. Trim code pins with 2 ns edges in place of
+     0.2 us saved nothing. `option noopac` did not spare bench psrr its
+     transient starts. The 370 rhigh units of burl_trim cost 17 % of a
+     run's matrix load.
+   - The trim staircase in Gray order, so that one level shifter switches
+     a code instead of two on average: a jump of up to 32 codes between
+     slots left VREFB up to 1.3 % short of its level within the 30 us of a
+     code (steps read as 1.46 %, three the wrong way), so the staircase
+     steps in binary order again.
+   Bench mc_corners is gone: slow's and fast's settled VREF under mismatch
+   is read from the trim runs, the same samples before the code steps.
+   What is left of the gap is the length of the runs. VREF settles slowly
+   (entries 34 and 41), so the ramp, anystate, iq and trim runs last 4 to
+   5.4 ms, and a trim run's 120 level-shifter edges take two thirds of it.
+
 ## Crossings run outside CI
 
 The crossings are eight more corners in crossings/burl_crossings.toml, which
