@@ -13,19 +13,21 @@ xbbuf en_buf ens vddl 0 sg13g2_buf_1
 vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
 xbbyp byp byps vddl 0 sg13g2_buf_1
 * code k from 3.5 ms + k x 30 us: bit b first rises at code 2^b; the code
-* pins come through 10 kOhm with 0.2 us edges
-vt0 t0s 0 pulse(0 {vddl} 3530u 0.2u 0.2u 29.8u 60u)
-vt1 t1s 0 pulse(0 {vddl} 3560u 0.2u 0.2u 59.8u 120u)
-vt2 t2s 0 pulse(0 {vddl} 3620u 0.2u 0.2u 119.8u 240u)
-vt3 t3s 0 pulse(0 {vddl} 3740u 0.2u 0.2u 239.8u 480u)
-vt4 t4s 0 pulse(0 {vddl} 3980u 0.2u 0.2u 479.8u 960u)
-vt5 t5s 0 pulse(0 {vddl} 4460u 0.2u 0.2u 959.8u 1920u)
-rt0 t0s t0 10k
-rt1 t1s t1 10k
-rt2 t2s t2 10k
-rt3 t3s t3 10k
-rt4 t4s t4 10k
-rt5 t5s t5 10k
+* pins come through the kit's buffers on VDDL, as the sequencer's would (a
+* 10 kOhm source on a 10 fF pin was the stiffest node of the run, and the
+* timestep collapsed there on a code edge)
+vt0 t0s 0 pulse(0 {vddl} 3530u 20n 20n 29.98u 60u)
+vt1 t1s 0 pulse(0 {vddl} 3560u 20n 20n 59.98u 120u)
+vt2 t2s 0 pulse(0 {vddl} 3620u 20n 20n 119.98u 240u)
+vt3 t3s 0 pulse(0 {vddl} 3740u 20n 20n 239.98u 480u)
+vt4 t4s 0 pulse(0 {vddl} 3980u 20n 20n 479.98u 960u)
+vt5 t5s 0 pulse(0 {vddl} 4460u 20n 20n 959.98u 1920u)
+xbt0 t0 t0s vddl 0 sg13g2_buf_1
+xbt1 t1 t1s vddl 0 sg13g2_buf_1
+xbt2 t2 t2s vddl 0 sg13g2_buf_1
+xbt3 t3 t3s vddl 0 sg13g2_buf_1
+xbt4 t4 t4s vddl 0 sg13g2_buf_1
+xbt5 t5 t5s vddl 0 sg13g2_buf_1
 * the macro's logic pins with their route, 10 fF each
 cen en_core 0 10f
 cbyp byp 0 10f

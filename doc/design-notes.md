@@ -582,7 +582,7 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    - A larger bound on the step of the settle-type benches. On bench mc at
      tt (samples 1 and 2), bounds of 1, 2, 5 and 10 us took 61, 37, 26 and
      24 s a run for the same VREF to six digits. A clean-clone run with a
-     5 us bound on every transient bench (commit 52b5e07) took 35.9 minutes,
+     5 us bound on every transient bench (commit 2dd0deb) took 35.9 minutes,
      1814 s of them in the spec stage, but 7 of about 250 runs stopped with
      'timestep too small' at a logic net (ENH, ENLB, a code pin T0): tc at
      slow, three trim runs (tt sample 5, slow sample 3 and one more),
@@ -592,7 +592,12 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
      or a larger ITL4, so the collapse is not a property of one net. The
      benches that stepped at 1 us now take steps of up to 2 us, and those
      at 2 us stay there; `make mc-long` (below) is the check of that bound
-     over two draws.
+     over two draws. Its first attempt lost trim at fast, sample 7, at a
+     code edge (4.70 ms, node T0): the trim bench drove its code pins from
+     ideal sources through 10 kOhm onto 10 fF, a 0.1 ns node and the
+     stiffest of the run, the same trap as EN_CORE's 1 kOhm source in entry
+     28. The code pins now come through the kit's buffers on VDDL, as in
+     the wake bench.
    - KLU in place of Sparse 1.3 took 13 % off a trim run and collapsed at
      T0 in another sample. Trim code pins with 2 ns edges in place of
      0.2 us saved nothing. `option noopac` did not spare bench psrr its
