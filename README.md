@@ -76,22 +76,19 @@ doc/design_review.rst.
 
 ## Results
 
-The figures below come from run C2, `bash .ci/run` on a clean clone of
-commit 61d23ed, with the drawn burl_core extracted inside the otherwise
-schematic macro (stab breaks the clamp loop in a schematic copy). Run C2
-took 67 minutes of wall time on 8 cores, with other simulations on the
-machine towards its end, over the 30-minute aim, and it ended SIGNOFF FAIL
-for signoff/burl.toml: besides the pending rows, startup_any_state missed
-at slow and the four trim rows gave no figure at slow and fast, both
-because VREF at slow and fast had not settled within their runs (design
-notes, entries 38 and 41), and the out_of_reach records were not yet files.
-This revision mends all three: bench anystate runs 4.05 ms past the
-release (run V1, `signoff sim signoff/burl.toml anystate --corner slow`:
-worst recovery 1.81 ms), bench trim steps the code from 3.5 ms (run V2,
-`signoff sim signoff/burl.toml trim --corner slow,fast --samples 10`), and
-each attempt is a file under doc/attempts/. signoff/burl_core.toml ended
-SIGNOFF PASS, and all five planted faults were caught. The full
-characteristics, with min, typ and max, are in doc/datasheet.md.
+The figures below come from run C3, `bash .ci/run` on a clean clone of
+commit 2e8658a, with the drawn burl_core extracted inside the otherwise
+schematic macro (stab breaks the clamp loop in a schematic copy). Run C3
+took 51 minutes of wall time (3069 s) on 8 cores with nothing else running:
+44 minutes in the spec stage of signoff/burl.toml and 5 in its planted
+faults. That is over the 30-minute aim. The macro benches run 4 to 5.4 ms
+of simulated time each because VREF settles slowly at slow, and a 5 us
+bound on the timestep in place of the present 2 us collapsed 5 of 260
+runs (design notes, entry 42). It ended SIGNOFF OPEN for signoff/burl.toml,
+where every failed row is on the pending list, and SIGNOFF PASS for
+signoff/burl_core.toml. All five planted faults were caught. The
+clean-clone run that landed before it (commit 0690a1b) took 3588 s. The
+full characteristics, with min, typ and max, are in doc/datasheet.md.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -107,7 +104,7 @@ characteristics, with min, typ and max, are in doc/datasheet.md.
 | clamp_loop_ringing (extracted) | at most 23 % | 11.2 | 7.8 | 14.9 |
 | startup_fast | at most 2 ms | 1.07 | 1.81 | 0.71 |
 | startup_mismatch | at most 2 ms | 1.46 | 1.96 | 1.04 |
-| startup_any_state | at most 2 ms | 1.07 | 1.81 (run V1) | 0.76 |
+| startup_any_state | at most 2 ms | 1.07 | 1.81 | 0.76 |
 | model (err_mv) | at most 2 mV | 0.027 | 0.023 | 0.048 |
 | ready_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - |
@@ -122,7 +119,7 @@ The buffered output VREFB, with its own limits and aims:
 |---|---|---|---|---|
 | vrefb_tc, at the code picked for 1.200 V | at most 200 ppm/C (VREF's + 10) | 165.5 | 155.0 | 184.2 |
 | vrefb_load, 0 to 100 nA | at most 0.1 % (0.05) | 0.010 | 0.004 | 0.016 |
-| vrefb_kick, 1 pF joined, 10 pF load | at most 50 us (30) | 56.0 | 74.0 | 40.8 |
+| vrefb_kick, 1 pF joined, 10 pF load | at most 50 us (30) | 57.2 | 75.3 | 42.8 |
 | buffer_stability, 2 and 20 pF | at least 45 deg (60) | 62.8 | 61.7 | 64.9 |
 | vrefb_psrr, 2, 10 and 20 pF | at least 25 dB (30) | 27.5 | 28.4 | 27.1 |
 | vrefb_noise | at most 200 uVrms (150) | 157.7 | 150.0 | 170.1 |
@@ -134,10 +131,19 @@ The buffered output VREFB, with its own limits and aims:
 | trim_monotonic_block, trim_step_block (%) | 0, at most 0.6 % | 0, 0.38 | 0, 0.39 | 0, 0.38 |
 | novddl_buffer_off, novddl_code_zero, novddl_vrefb_low (V) | 0.2, 0.2, 0.05 | 0.018, 0.016, 0.011 | 0.018, 0.017, 0.006 | 0.016, 0.015, 0.013 |
 
-The trim rows over ten mismatch samples a corner (vrefb_trim_error at most
-0.5 %, vrefb_trim_step at most 0.6 %, vrefb_trim_monotonic 0, vref_code_step
-at most 0.05 %) are given in doc/datasheet.md from runs C2 (tt) and V2 (slow
-and fast). The flow's slack is the worst over its slow and fast corners with
+The rows under mismatch, ten fixed-seed samples a corner (thirty at tt for
+vref_sigma), worst sample:
+
+| row | limit (aim) | tt | slow | fast |
+|---|---|---|---|---|
+| vref_mismatch_typical, vref_mismatch_corners | 0.85 to 1.15 V | 0.9441 to 0.9822 | 0.9936 to 1.0095 | 0.9158 to 0.9315 |
+| startup_mismatch, 2.0 and 3.6 V | at most 2 ms | 1.46 | 1.96 | 1.04 |
+| vrefb_trim_error | at most 0.5 % (0.2) | 0.169 | 0.179 | 0.164 |
+| vrefb_trim_step | at most 0.6 % (0.4) | 0.459 | 0.494 | 0.412 |
+| vrefb_trim_monotonic | 0 | 0 | 0 | 0 |
+| vref_code_step | at most 0.05 % (0.02) | 0.00002 | 0.0010 | 0.00003 |
+
+The flow's slack is the worst over its slow and fast corners with
 a 5 % derate.
 
 Missed now, and pending with their reasons and three recorded attempts

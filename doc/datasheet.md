@@ -73,12 +73,10 @@ apply it with EN_BUF.
 Unless noted, the figures of VREF come from run B (`make test` on a clean
 clone of commit 5eba40d), in which every macro bench simulates the drawn
 burl_core, extracted with its capacitances, inside the otherwise schematic
-macro, and the figures of VREFB from run C2 (`bash .ci/run` on a clean clone
-of commit 61d23ed, the same way, with burl_buf and burl_trim as schematics),
-with the trim rows at slow and fast from run V2 (`signoff sim
-signoff/burl.toml trim --corner slow,fast --samples 10` on the tree of commit
-615642c). Run C2 also shows how the buffered output moved VREF's own rows;
-the lines marked C2 below give its figures. The corners are tt (3.3 V,
+macro, and the figures of VREFB from run C3 (`bash .ci/run` on a clean clone
+of commit 2e8658a, the same way, with burl_buf and burl_trim as schematics).
+Run C3 also shows how the buffered output moved VREF's own rows; the lines
+marked C3 below give its figures. The corners are tt (3.3 V,
 27 C), ss with worst-case resistors and capacitors (slow: 2.0 V, 0 C) and ff
 with best-case passives (fast: 3.6 V, 70 C), with VDDL at 1.2, 1.08 and
 1.32 V. Min and max are the extremes over those three corners. Mismatch
@@ -88,7 +86,7 @@ figures use fixed-seed samples of the kit's mismatch models.
 |---|---|---|---|---|---|---|
 | VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run B, bench wake |
 | VREF spread under mismatch | one sigma over mean, 30 samples, tt | | 1.10 | | % | extracted core, run B, bench mc |
-| VREF under mismatch | 10 samples a corner | 0.9009 | | 1.0234 | V | extracted core, run B, bench mc_corners |
+| VREF under mismatch | 30 samples at tt, 10 at slow and fast | 0.9158 | | 1.0095 | V | extracted core, run C3, benches mc (tt) and trim (slow and fast) |
 | VREF temperature coefficient | box method, 0 to 70 C | 148.3 | 160.7 | 176.0 | ppm/C | extracted core, run B, bench tc |
 | VREF line regulation | 2.0 to 3.6 V, 27 C | 0.012 | 0.012 | 0.036 | mV/V | model fitted to the extracted core, make model-params |
 | Supply rejection | worst from DC to 100 kHz | 27.37 | 29.81 | 31.68 | dB | extracted core, run B, bench psrr |
@@ -108,34 +106,34 @@ figures use fixed-seed samples of the kit's mismatch models.
 | Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 103.7 | 170.1 | 244.2 | us | model fitted to the extracted core, make model-params |
 | Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run B, bench blk_start (tt only) |
 | Core area | burl_core as drawn | | 37495 | | um2 | layout/burl_core.py, signoff run signoff/burl_core.toml |
-| Sequencer area | standard cells, routed, with EN_BUF and TRIM | | 2413 | | um2 | OpenROAD flow, run C2, bench flow |
-| Sequencer leakage, with EN_BUF and TRIM | slow corner, 1.08 V, 125 C (an upper bound) | | 128 | | nW | OpenROAD flow, run C2, bench flow |
-| VREF error when READY rises, with the buffered output | against its settled value | 0.016 | 0.019 | 0.187 | % | extracted core, run C2, bench wake |
-| Start-up time, with the buffered output | VDD from 0 in 10 us, to 1 % of final | 0.71 | 1.07 | 1.81 | ms | extracted core, run C2, bench ramp_fast |
-| Start-up time under mismatch, with the buffered output | 10 samples a corner at 2.0 and 3.6 V | | | 1.96 | ms | extracted core, run C2, bench ramp_mc |
-| Supply at which VREF has settled | VDD from 0 in 10 ms, VREF within 1 % from then on | 1.64 | 1.81 | 1.70 (slow) | V | extracted core, run C2, bench ramp_slow (vdd_settled_v) |
+| Sequencer area | standard cells, routed, with EN_BUF and TRIM | | 2413 | | um2 | OpenROAD flow, run C3, bench flow |
+| Sequencer leakage, with EN_BUF and TRIM | slow corner, 1.08 V, 125 C (an upper bound) | | 128 | | nW | OpenROAD flow, run C3, bench flow |
+| VREF error when READY rises, with the buffered output | against its settled value | 0.016 | 0.019 | 0.187 | % | extracted core, run C3, bench wake |
+| Start-up time, with the buffered output | VDD from 0 in 10 us, to 1 % of final | 0.71 | 1.07 | 1.81 | ms | extracted core, run C3, bench ramp_fast |
+| Start-up time under mismatch, with the buffered output | 10 samples a corner at 2.0 and 3.6 V | | | 1.96 | ms | extracted core, run C3, bench ramp_mc |
+| Supply at which VREF has settled | VDD from 0 in 10 ms, VREF within 1 % from then on | 1.64 | 1.81 | 1.70 (slow) | V | extracted core, run C3, bench ramp_slow (vdd_settled_v) |
 
 ### VREFB, the buffered output
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VREFB after the code search | ten mismatch samples a corner, error against 1.200 V | | | 0.154 | % | extracted core, runs C2 (tt) and V2, bench trim |
-| Searched code | ten samples a corner | 11 | 23 to 36 (tt) | 48 | | runs C2 and V2, bench trim |
-| Gain range | code 0 to code 63 | 1.1249 | | 1.4071 | | runs C2 and V2, bench trim (samples) |
-| Trim step | between adjacent codes, ten samples a corner | 0.218 | | 0.472 | % | runs C2 and V2, bench trim |
-| Steps the wrong way | ten samples a corner | | 0 | | | runs C2 and V2, bench trim |
-| VREF's step on a code change | ten samples a corner | | | 0.0010 | % | runs C2 and V2, bench trim |
-| VREFB temperature coefficient | box, 0 to 70 C, at the code for 1.200 V | 155.0 | 165.5 | 184.2 | ppm/C | extracted core, run C2, bench tc |
-| Load regulation | 0 to 100 nA sourced | 0.004 | 0.010 | 0.016 | % | run C2, bench bufload |
-| Kick recovery | 1 pF discharged joined, 10 pF load, back within 0.1 % | 40.8 | 56.0 | 74.0 | us | run C2, bench bufload (limit 50 us, missed) |
-| Loop phase margin | 2 and 20 pF, worse of the two | 61.7 | 62.8 | 64.9 | deg | run C2, bench stab_buf |
-| Supply rejection at VREFB | DC to 100 kHz, worst of 2, 10, 20 pF | 27.1 | 27.5 | 28.4 | dB | run C2, bench psrr |
-| Noise at VREFB | 10 Hz to 100 kHz, 10 pF | 150.0 | 157.7 | 170.1 | uVrms | .noise estimate, run C2, bench noise |
-| Macro supply current, buffer on | code 31, settled | 219.1 | 270.2 | 367.1 | nA | run C2, bench bufload |
-| Macro supply current, buffer on, mismatch | ten samples a corner | 197.5 | | 376.7 | nA | runs C2 and V2, bench trim |
-| VREFB error when READYB rises | EN_BUF with EN, and EN_BUF raised after READY | 0.025 | 0.031 | 0.309 | % | run C2, bench wake |
-| VREF's step when EN_BUF moves | EN_BUF falls and rises while enabled | 0.015 | 0.017 | 0.020 | % | run C2, bench wake |
-| READYB edge | after the edge that takes EN_BUF | 64 | 64 | 64 | cycles | run C2, bench wake |
+| VREFB after the code search | ten mismatch samples a corner, error against 1.200 V | | | 0.179 | % | extracted core, run C3, bench trim |
+| Searched code | ten samples a corner | 17 | 28 to 33 (tt) | 45 | | run C3, bench trim |
+| Gain range | code 0 to code 63 | 1.128 | | 1.403 | | run C3, bench trim (samples) |
+| Trim step | between adjacent codes, ten samples a corner | 0.206 | | 0.494 | % | run C3, bench trim |
+| Steps the wrong way | ten samples a corner | | 0 | | | run C3, bench trim |
+| VREF's step on a code change | ten samples a corner | | | 0.0010 | % | run C3, bench trim |
+| VREFB temperature coefficient | box, 0 to 70 C, at the code for 1.200 V | 155.0 | 165.5 | 184.2 | ppm/C | extracted core, run C3, bench tc |
+| Load regulation | 0 to 100 nA sourced | 0.004 | 0.010 | 0.016 | % | run C3, bench bufload |
+| Kick recovery | 1 pF discharged joined, 10 pF load, back within 0.1 % | 42.8 | 57.2 | 75.3 | us | run C3, bench bufload (limit 50 us, missed) |
+| Loop phase margin | 2 and 20 pF, worse of the two | 61.7 | 62.8 | 64.9 | deg | run C3, bench stab_buf |
+| Supply rejection at VREFB | DC to 100 kHz, worst of 2, 10, 20 pF | 27.1 | 27.5 | 28.4 | dB | run C3, bench psrr |
+| Noise at VREFB | 10 Hz to 100 kHz, 10 pF | 150.0 | 157.7 | 170.1 | uVrms | .noise estimate, run C3, bench noise |
+| Macro supply current, buffer on | code 31, settled | 219.1 | 270.2 | 367.1 | nA | run C3, bench bufload |
+| Macro supply current, buffer on, mismatch | ten samples a corner | 196.4 | | 358.6 | nA | run C3, bench trim |
+| VREFB error when READYB rises | EN_BUF with EN, and EN_BUF raised after READY | 0.025 | 0.031 | 0.309 | % | run C3, bench wake |
+| VREF's step when EN_BUF moves | EN_BUF falls and rises while enabled | 0.015 | 0.015 | 0.020 | % | run C3, bench wake |
+| READYB edge | after the edge that takes EN_BUF | 64 | 64 | 64 | cycles | run C3, bench wake |
 | Model against transistors | VREFB at 2.7 V, 45 C, code 37, held out of the fit | 0.10 | 0.18 | 0.35 | mV | make model-params on the tree of commit 61d23ed, bench model |
 
 
@@ -248,7 +246,7 @@ model-params` on the tree of commit 61d23ed). Its box-method coefficients
 are 160.1 to 162.0 ppm/C at tt, 147.4 to 149.6 at slow and 175.4 to
 176.7 at fast, and VREF spans 0.9567 to 0.9677 V at tt. The model agrees
 with the transistors within 0.05 mV for VREF and 0.35 mV for VREFB at a
-point and code outside its fit (bench model, run C2).
+point and code outside its fit (bench model, run C3).
 
 `make mc-long` runs 20 mismatch samples of VREF, of the 10 us ramp and of
 the trim search at every corner, with the project's draw and a second one,

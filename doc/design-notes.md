@@ -583,10 +583,10 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
      tt (samples 1 and 2), bounds of 1, 2, 5 and 10 us took 61, 37, 26 and
      24 s a run for the same VREF to six digits. A clean-clone run with a
      5 us bound on every transient bench (commit 2dd0deb) took 35.9 minutes,
-     1814 s of them in the spec stage, but 7 of about 250 runs stopped with
+     1814 s of them in the spec stage, but 5 of its 260 runs stopped with
      'timestep too small' at a logic net (ENH, ENLB, a code pin T0): tc at
-     slow, three trim runs (tt sample 5, slow sample 3 and one more),
-     ramp_mc at fast and 3.6 V sample 1, and two more trim figures. The
+     slow, three trim runs (tt sample 5, slow samples 3 and 7) and ramp_mc
+     at fast and 3.6 V, sample 1. The
      ramp_mc case ran clean with a 4 us bound or with trapezoidal
      integration, and collapsed at ENH or EBLB with a smaller ABSTOL, GMIN
      or a larger ITL4, so the collapse is not a property of one net. The
@@ -610,9 +610,15 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
      steps in binary order again.
    Bench mc_corners is gone: slow's and fast's settled VREF under mismatch
    is read from the trim runs, the same samples before the code steps.
-   What is left of the gap is the length of the runs. VREF settles slowly
-   (entries 34 and 41), so the ramp, anystate, iq and trim runs last 4 to
-   5.4 ms, and a trim run's 120 level-shifter edges take two thirds of it.
+   With the 2 us bound and the buffered code pins, run C3 (`bash .ci/run`
+   on a clean clone of commit 2e8658a) took 51 minutes, 44 of them in the
+   spec stage and 5 in the faults, with no collapse in any run. What is
+   left of the gap is the length of the runs. VREF settles slowly (entries
+   34 and 41), so the ramp, anystate, iq and trim runs last 4 to 5.4 ms,
+   and a trim run's 120 level-shifter edges take two thirds of it; thirty
+   trim runs alone are a third of the spec stage. The runs can end sooner
+   only once the release lands near VREF's final level (review R26) and
+   the buffer's input cap no longer slows VREF.
 
 ## Crossings run outside CI
 
