@@ -36,7 +36,7 @@ ckick kick 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vrefb) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 4.3m 0 2u
+tran 1u 4.3m
 let vref = v(vref)
 let vrefb = v(vrefb)
 let vref_raw = v(xdut.vref_raw)

@@ -23,7 +23,7 @@ cload vref 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 4m 0 2u
+tran 1u 4m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]

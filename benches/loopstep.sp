@@ -25,7 +25,7 @@ iinj 0 xdut.vb pwl(0 0 3.2m 0 3.201m 0.5n)
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(xdut.vref_raw) v(xdut.vb) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 4.2m 0 2u
+tran 1u 4.2m
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let vb = v(xdut.vb)

@@ -46,10 +46,10 @@ BUF_WINDOW = 0.2e-3    # s, VREFB's settled window before T_BUF_SETTLED
 FILTER_FIT_DELAY = 0.5e-3  # s, from the release to the start of the filter's fit
 RUNS_AT_ONCE = 3
 
-# Largest steps of a run's transient. The timestep can still collapse at the
-# start-up's release (design notes, entry 28), and a different bound moves
-# it, so a run that collapses is made once more with the second.
-STEPS = ("2u", "1u")
+# Steps of a run's transient. The timestep can still collapse at the
+# start-up's release (design notes, entry 28), and a different step moves
+# it, so a run that collapses is made once more at the second step.
+STEPS = ("1u", "0.5u")
 
 
 class FitError(Exception):
@@ -88,7 +88,7 @@ cloadb vrefb 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vrefb) v(en_buf) v(xdut.vref_raw) v(xdut.sua) v(en_core) v(vdd) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u {stop} 0 {step}
+tran {step} {stop}
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let sua = v(xdut.sua)
@@ -161,11 +161,11 @@ def simulate(run_dir, run, header, netlist):
         with open(log) as fh:
             text = fh.read()
         if done.returncode == 0 and not re.search(r"^Error|simulation\(s\) aborted", text, re.M):
-            print("model: %s done with steps up to %s" % (name, step), flush=True)
+            print("model: %s done at a %s step" % (name, step), flush=True)
             return None
         if "Timestep too small" not in text:
             break
-        print("model: %s collapsed with steps up to %s" % (name, step), flush=True)
+        print("model: %s collapsed at a %s step" % (name, step), flush=True)
     return "ngspice failed on %s, see %s" % (name, log)
 
 

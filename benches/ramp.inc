@@ -25,10 +25,11 @@ cload vref 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vdd) v(xdut.vref_raw) v(xdut.sua) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-* the ramp's corners are breakpoints, so the solver's own error control
-* resolves the 10 us ramp and the start-up's release within 2 us steps
+* the ramp's corners are breakpoints, so a 1 us step resolves the 10 us ramp; a
+* 2 us step left the start-up's release to the solver in one jump for some
+* mismatch samples
 let tstop = tramp + 4.05m
-tran 1u $&tstop 0 2u
+tran 1u $&tstop
 let vref = v(vref)
 let vref_raw = v(xdut.vref_raw)
 let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]

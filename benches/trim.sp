@@ -45,7 +45,7 @@ cloadb vrefb 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(vref) v(vrefb) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 5.42m 0 2u
+tran 1u 5.42m
 let vref = v(vref)
 let vrefb = v(vrefb)
 let vref_raw = v(xdut.vref_raw)

@@ -312,16 +312,16 @@ class SimulationOutput(unittest.TestCase):
 
 
 class Retry(unittest.TestCase):
-    """simulate() against a stand-in ngspice that fails as told by its deck's largest step."""
+    """simulate() against a stand-in ngspice that fails as told by its deck's step."""
 
     STAND_IN = """#!/bin/sh
 deck="$2"
-if grep -q "^tran .* 0 $COLLAPSE_AT$" "$deck"; then
+if grep -q "^tran $COLLAPSE_AT " "$deck"; then
   echo "doAnalyses: TRAN:  Timestep too small; time = 0.00015"
   echo "tran simulation(s) aborted"
   exit 1
 fi
-if grep -q "^tran .* 0 $ERROR_AT$" "$deck"; then
+if grep -q "^tran $ERROR_AT " "$deck"; then
   echo "Error: unknown subckt"
   exit 1
 fi
@@ -352,7 +352,7 @@ echo "Note: Simulation executed from .control section"
         print("model runs: a collapsed timestep is run once more")
         self.assertIsNone(self.simulate(model.STEPS[0], "none"))
         with open(os.path.join(self.folder, "vref_3.3v_27c.sp")) as fh:
-            self.assertIn(" 0 %s\n" % model.STEPS[1], fh.read())
+            self.assertIn("tran %s " % model.STEPS[1], fh.read())
 
     def test_collapse_at_both_steps_fails(self):
         self.assertIsNotNone(self.simulate("[0-9.]*u", "none"))
@@ -360,7 +360,7 @@ echo "Note: Simulation executed from .control section"
     def test_other_error_is_not_run_again(self):
         self.assertIsNotNone(self.simulate("none", model.STEPS[0]))
         with open(os.path.join(self.folder, "vref_3.3v_27c.sp")) as fh:
-            self.assertIn(" 0 %s\n" % model.STEPS[0], fh.read())
+            self.assertIn("tran %s " % model.STEPS[0], fh.read())
 
     def test_clean_run_passes(self):
         self.assertIsNone(self.simulate("none", "none"))
