@@ -210,8 +210,12 @@ covers it. Rows are judged by ``signoff run signoff/burl.toml`` and
        the ramp benches run 4.05 ms past the ramp (doc/design-notes.md,
        entries 33 and 34).
      - 120 runs of ramp_mc at slow and 2.0 V over twelve draws, every
-       earlier failure among them, ran clean; make mc-long runs a second
-       draw (``--seed``) and records its failures.
+       earlier failure among them, ran clean. make mc-long runs a second
+       draw (``--seed 2``) and records its failures: with a 2 us step its
+       second draw lost one trim run at the release, which runs clean at
+       the benches' 1 us step (doc/design-notes.md, entry 42). Both draws
+       at 1 us are still to be run in full (signoff/pending,
+       mc_long_both_draws).
    * - first command
      - ``make wake-plot`` rewrote the committed doc/wake.png and printed
        make's ignored errors for the open rows.

@@ -250,9 +250,11 @@ point and code outside its fit (bench model, run C3).
 
 `make mc-long` runs 20 mismatch samples of VREF, of the 10 us ramp and of
 the trim search at every corner, with the project's draw and a second one,
-and the trim search at the crossings; its last full run (before the
-buffered output and the second draw) is the one described below, and the
-second draws of the ramp at slow are recorded in doc/design-notes.md.
+and the trim search at the crossings. Its last full run, before the
+buffered output, is the one described below; with the buffered output its
+first draw ran clean (commit 2e8658a, with a 2 us step), and the run at the
+benches' present 1 us step has not been made in full yet (design notes,
+"Mismatch with more samples").
 `make crossings` runs the block benches and the main benches at
 eight crossing corners of process, passives, supply and temperature, and
 `make model-params` refits the model at each corner. Their results, failures

@@ -590,9 +590,9 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
      ramp_mc case ran clean with a 4 us bound or with trapezoidal
      integration, and collapsed at ENH or EBLB with a smaller ABSTOL, GMIN
      or a larger ITL4, so the collapse is not a property of one net. The
-     benches that stepped at 1 us now take steps of up to 2 us, and those
-     at 2 us stay there; `make mc-long` (below) is the check of that bound
-     over two draws. Its first attempt lost trim at fast, sample 7, at a
+     benches that stepped at 1 us then took steps of up to 2 us, and those
+     at 2 us stayed there, with `make mc-long` (below) as the check of that
+     bound over two draws. Its first attempt lost trim at fast, sample 7, at a
      code edge (4.70 ms, node T0): the trim bench drove its code pins from
      ideal sources through 10 kOhm onto 10 fF, a 0.1 ns node and the
      stiffest of the run, the same trap as EN_CORE's 1 kOhm source in entry
@@ -612,8 +612,14 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    is read from the trim runs, the same samples before the code steps.
    With the 2 us bound and the buffered code pins, run C3 (`bash .ci/run`
    on a clean clone of commit 2e8658a) took 51 minutes, 44 of them in the
-   spec stage and 5 in the faults, with no collapse in any run. What is
-   left of the gap is the length of the runs. VREF settles slowly (entries
+   spec stage and 5 in the faults, with no collapse in any run. `make
+   mc-long` on the same commit then ran its first draw clean (200 runs),
+   but in the second draw (`--seed 2`) trim at slow, sample 18, stopped
+   with 'timestep too small' at the start-up's release (0.367 ms, node
+   xben.net1, the EN_CORE driver's inner net). The same deck ran through
+   the release with a 1 us bound. So the benches that stepped at 1 us step
+   at 1 us again, and no bench keeps the 2 us bound. What is left of the
+   gap is the length of the runs. VREF settles slowly (entries
    34 and 41), so the ramp, anystate, iq and trim runs last 4 to 5.4 ms,
    and a trim run's 120 level-shifter edges take two thirds of it; thirty
    trim runs alone are a third of the spec stage. The runs can end sooner
@@ -667,9 +673,12 @@ the first cut (ss at 3.6 V, ff at 2.0 V) are superseded by these.
 
 ## Mismatch with more samples (make mc-long)
 
-`make mc-long` runs benches mc_corners and ramp_mc with 20 fixed-seed
-samples (CI takes 10), on the extracted core. Its full run on commit
-6a308e0 made all 180 runs with no failed simulation:
+`make mc-long` runs benches mc, ramp_mc and trim with 20 fixed-seed samples
+(CI takes 10, and 30 of mc), on the extracted core, with the project's draw
+and a second one (`--seed 2`), and then the trim search at the crossings
+with 2 samples. Before the buffered output it ran benches mc_corners and
+ramp_mc alone; that full run, on commit 6a308e0, made all 180 runs with no
+failed simulation:
 
 | bench, corner | samples | figure | min | max | mean, sigma |
 |---|---|---|---|---|---|
@@ -692,9 +701,32 @@ last 0.5 ms (seeds 4, 6, 12, 13, 16); every other run started in 0.63 to
 1.63 ms and fired once. With the 10 fF node floor and runs of 4.05 ms past
 the ramp (entries 33 and 34), seeds 4, 5, 6, 10, 12, 13, 16 and 21 to 25
 (120 runs) had no failure: start-up 0.63 to 1.63 ms, VREF 0.973 to
-1.030 V, one firing each. `make mc-long` now runs the project's draw and a
-second one (`--seed 2`) with the trim search added, and the trim search at
-the crossings; its full run with the buffered output has not been made
-yet, so its results are not recorded here. An earlier, partial run (42
-runs, before the 1 us step and the caps on X and Y) lost samples 3 and 16 at
-tt to the release runaway of entry 28.
+1.030 V, one firing each. An earlier, partial run (42 runs, before the 1 us
+step and the caps on X and Y) lost samples 3 and 16 at tt to the release
+runaway of entry 28.
+
+With the buffered output, `make mc-long` ran on commit 2e8658a, whose
+benches stepped at up to 2 us (entry 42). The first draw made all 200 runs
+with no failed simulation:
+
+| bench, corner | samples | figure | min | max |
+|---|---|---|---|---|
+| mc, tt | 20 | VREF (V), sigma 1.34 % of the mean | 0.9441 | 0.9822 |
+| ramp_mc, tt, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.212 | 1.458 |
+| ramp_mc, slow, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.287 | 1.960 |
+| ramp_mc, fast, 2.0 / 3.6 V | 20 each | start-up (ms) | 0.058 | 1.044 |
+| trim, tt / slow / fast | 20 each | VREFB's error after the search (%) | 0.00001 | 0.179 |
+| trim, tt / slow / fast | 20 each | largest step (%) | 0.382 | 0.494 |
+| trim, slow and fast | 20 each | VREF (V) | 0.9001 | 1.0151 |
+
+Every ramp fired the start-up once, no trim step went the wrong way, and
+VREF's largest step on a code change was 0.0012 %. The slowest start-up,
+1.960 ms at slow and 2.0 V (sample 3), is 40 us inside the 2 ms row. The
+second draw made mc's 20 samples (VREF 0.9455 to 0.9866 V) and 24 trim
+runs at slow and fast (error at most 0.156 %, steps at most 0.478 %, none
+the wrong way), and lost trim at slow, sample 18, to the collapse at the
+release of entry 42; the run was stopped there, and its ramp_mc runs and
+the crossings were not made. The benches went back to a 1 us step, at
+which that sample runs clean through the release. Both draws at the
+committed 1 us step have not been run in full yet; signoff/pending keeps
+that open.
