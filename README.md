@@ -82,13 +82,15 @@ schematic macro (stab breaks the clamp loop in a schematic copy). Run C3
 took 51 minutes of wall time (3069 s) on 8 cores with nothing else running:
 44 minutes in the spec stage of signoff/burl.toml and 5 in its planted
 faults. That is over the 30-minute aim. The macro benches run 4 to 5.4 ms
-of simulated time each because VREF settles slowly at slow, and a 5 us
-bound on the timestep in place of the present 2 us collapsed 5 of 260
-runs (design notes, entry 42). It ended SIGNOFF OPEN for signoff/burl.toml,
+of simulated time each because VREF settles slowly at slow, and larger
+timesteps collapse at logic edges and at the release: a 5 us bound collapsed 5 of
+260 runs, and the 2 us bound of run C3 one trim run of a second mismatch
+draw, so the benches that stepped at 1 us before run C3 step at 1 us again
+(design notes, entry 42). Their last clean-clone run at 1 us, of commit
+0690a1b, took 3588 s. Run C3 ended SIGNOFF OPEN for signoff/burl.toml,
 where every failed row is on the pending list, and SIGNOFF PASS for
-signoff/burl_core.toml. All five planted faults were caught. The
-clean-clone run that landed before it (commit 0690a1b) took 3588 s. The
-full characteristics, with min, typ and max, are in doc/datasheet.md.
+signoff/burl_core.toml. All five planted faults were caught. The full
+characteristics, with min, typ and max, are in doc/datasheet.md.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
