@@ -86,8 +86,10 @@ of simulated time each because VREF settles slowly at slow, and larger
 timesteps collapse at logic edges and at the release: a 5 us bound collapsed 5 of
 260 runs, and the 2 us bound of run C3 one trim run of a second mismatch
 draw, so the benches that stepped at 1 us before run C3 step at 1 us again
-(design notes, entry 42). Their last clean-clone run at 1 us, of commit
-0690a1b, took 3588 s. Run C3 ended SIGNOFF OPEN for signoff/burl.toml,
+(design notes, entry 42). Run C4, `bash .ci/run` on a clean clone of
+commit a61f6bf with the 1 us step back, took 64 minutes (3867 s) with nothing
+else running, 53 of them in the spec stage and 8 in the faults; this is
+CI's present wall time. Runs C3 and C4 ended SIGNOFF OPEN for signoff/burl.toml,
 where every failed row is on the pending list, and SIGNOFF PASS for
 signoff/burl_core.toml. All five planted faults were caught. The full
 characteristics, with min, typ and max, are in doc/datasheet.md.

@@ -618,7 +618,8 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    with 'timestep too small' at the start-up's release (0.367 ms, node
    xben.net1, the EN_CORE driver's inner net). The same deck ran through
    the release with a 1 us bound. So the benches that stepped at 1 us step
-   at 1 us again, and no bench keeps the 2 us bound. What is left of the
+   at 1 us again, and no bench keeps the 2 us bound; run C4 (commit
+   a61f6bf) took 64 minutes with them, 53 in the spec stage. What is left of the
    gap is the length of the runs. VREF settles slowly (entries
    34 and 41), so the ramp, anystate, iq and trim runs last 4 to 5.4 ms,
    and a trim run's 120 level-shifter edges take two thirds of it; thirty
