@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit dead-core signoff-run wake-plot pictures layout-plot datasheet-plots tc-model mc-long crossings model-params clean
+.PHONY: all test unit dead-core signoff-run wake-plot pictures layout-plot datasheet-plots tc-model mc-long crossings model-params nodesets clean
 
 all: build/rtl/burl_seq.vvp build/stab/burl_open.spice build/stab/burl_tap_open.spice build/layout/burl_core.gds
 
@@ -72,15 +72,16 @@ layout-plot: build/layout/burl_core.gds
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/burl_core.gds -rd png=doc/burl_core.png
 
 # mismatch with 20 samples (CI takes 10): VREF at every corner, the 10 us
-# ramp at 2.0 and 3.6 V and the trim search, with the project's own draw and
-# a second one (signoff sim --seed), then the trim search at the crossings
+# ramp at 2.0 and 3.6 V, the trim search and the divider's staircase, with
+# the project's own draw and a second one (signoff sim --seed), then the trim
+# search at the crossings
 # (results in doc/design-notes.md; signoff sim exits non-zero on a miss, and
 # every run's figures and failures stay in build/mc_long*)
 SECOND_DRAW := 2
 CROSSINGS := sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
 mc-long: all
-	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim --samples 20 --out build/mc_long
-	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim --samples 20 --seed $(SECOND_DRAW) --out build/mc_long_second
+	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim blk_trim --samples 20 --out build/mc_long
+	-$(SIGNOFF) sim signoff/burl.toml mc ramp_mc trim blk_trim --samples 20 --seed $(SECOND_DRAW) --out build/mc_long_second
 	-$(SIGNOFF) sim crossings/burl_crossings.toml trim --samples 2 --corner $(CROSSINGS) --out build/mc_long_crossings
 
 # crossings outside CI: every block bench and iq, ramp_fast and wake at the
@@ -89,7 +90,7 @@ crossings: all
 	$(SIGNOFF) sim crossings/burl_crossings.toml blk_bias blk_stack blk_start blk_filt blk_ls blk_buf blk_trim iq ramp_fast wake --corner $(CROSSINGS) --out build/crossings
 
 # the model's parameter files, one per corner, from the model bench (generated,
-# committed). The bench runs three ngspice processes of its own, so the
+# committed). The bench runs two ngspice processes of its own, so the
 # corners go one at a time.
 MODEL_CORNERS := tt slow fast
 model-params: all
@@ -112,3 +113,10 @@ datasheet-plots: all build/venv/bin/python
 # committed parameter files (tables in build/tc_model)
 tc-model:
 	$(PYTHON) scripts/tc_model.py
+
+# the settled benches' nodesets (benches/settled*.inc, generated, committed):
+# every node of the macro settled from power-up at the three corners, buffer
+# on and off (about 5 minutes)
+nodesets: all
+	$(SIGNOFF) sim nodesets/burl_nodesets.toml op_dump --corner tt,slow,fast --out build/nodesets
+	$(PYTHON) scripts/gen_nodesets.py build/nodesets/spec/op_dump benches/settled.inc benches/settled_off.inc benches/settled_open.inc benches/settled_tap.inc

@@ -1,20 +1,27 @@
 BURL bufload: VREFB under DC load and under kicks, supply current with the buffer on
-* The macro wakes as in bench iq with EN_BUF high, code 31, 10 pF on VREFB.
-* At 3.5 ms a 100 nA DC load is drawn from VREFB for 0.4 ms. From 4.0 ms
-* a 1 pF cap, discharged, is joined to VREFB every 100 us for 80 us, three
-* times; between joins it is shorted. The switches are the bench's own.
+* The enabled macro with the buffer on at code 31 is found as an operating
+* point from the nodesets of benches/settled.inc, 10 pF on VREFB. A DC sweep
+* of the load from 0 to 100 nA sourced gives the load figure. A transient
+* from the operating point then joins a discharged 1 pF cap to VREFB every
+* 100 us for 80 us, three times from 20 us; between joins it is shorted. The
+* switches are the bench's own.
 .include spice/burl.spice
-* supplies rise from 0 in 20 us (the run starts from the all-zero state)
-vdd vdd 0 pwl(0 0 20u {vdd})
-vddl vddl 0 pwl(0 0 20u {vddl})
-ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
+.param ns_byp=0 ns_code=31
+.include benches/settled.inc
+
+* supplies, enable and buffer enable
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven ens 0 {vddl}
 xben en_core ens vddl 0 sg13g2_buf_1
 xbbuf en_buf ens vddl 0 sg13g2_buf_1
-vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
+vbyp byps 0 0
 xbbyp byp byps vddl 0 sg13g2_buf_1
+
 * code 31: T0 to T4 high, T5 low
 vlo lo 0 0
 xbcode code ens vddl 0 sg13g2_buf_1
+
 * the macro's logic pins with their route, 10 fF each
 cen en_core 0 10f
 cbyp byp 0 10f
@@ -23,27 +30,49 @@ ccode code 0 50f
 xdut vdd vddl 0 en_core byp en_buf code code code code code lo vref vrefb burl
 cload vref 0 2p
 cloadb vrefb 0 10p
-* DC load, 100 nA sourced from VREFB over 1 us edges
-iload vrefb 0 pwl(0 0 3.5m 0 3.501m 100n 3.9m 100n 3.901m 0)
-* kicks: join at 4.0, 4.1 and 4.2 ms for 80 us, short from 85 to 98 us
-vjoin join 0 pwl(0 0 4m 0 4.0001m 1 4.08m 1 4.0801m 0 4.1m 0 4.1001m 1 4.18m 1 4.1801m 0 4.2m 0 4.2001m 1 4.28m 1 4.2801m 0)
-vdump dump 0 pwl(0 1 3.999m 1 3.9991m 0 4.085m 0 4.0851m 1 4.098m 1 4.0981m 0 4.185m 0 4.1851m 1 4.198m 1 4.1981m 0 4.285m 0 4.2851m 1)
+
+* DC load sourced from VREFB, swept
+iload vrefb 0 dc 0
+
+* kicks: join at 20, 120 and 220 us for 80 us, short from 85 to 98 us after each
+vjoin join 0 pwl(0 0 20u 0 20.1u 1 100u 1 100.1u 0 120u 0 120.1u 1 200u 1 200.1u 0 220u 0 220.1u 1 300u 1 300.1u 0)
+vdump dump 0 pwl(0 1 19.9u 1 20u 0 105u 0 105.1u 1 118u 1 118.1u 0 205u 0 205.1u 1 218u 1 218.1u 0 305u 0 305.1u 1)
 sjoin vrefb kick join 0 swkick
 sdump kick 0 dump 0 swkick
 .model swkick sw vt=0.5 vh=0.1 ron=1k roff=1e14
 ckick kick 0 1p
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(vrefb) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 4.3m
-let vref = v(vref)
+
+* operating point: supply current and VREFB unloaded
+op
+set settled_tag = op
+.include benches/settled_check.inc
+let idd_buf_na = -i(vdd)*1e9
+let vrefb_v = v(vrefb)
+echo "idd_buf_na = $&idd_buf_na"
+echo "vrefb_v = $&vrefb_v"
+
+* DC load, 0 to 100 nA
+.include benches/settled_save.inc
+save v(vrefb)
+dc iload 0 100n 50n
+set settled_tag = load
+.include benches/settled_check.inc
+let vb = v(vrefb)
+let load_pct = abs(vb[2] - vb[0])/vb[0]*100
+echo "load_pct = $&load_pct"
+
+* kicks from the operating point
+.include benches/settled_save.inc
+save v(vrefb) v(vref)
+tran 1u 320u
+set settled_tag = kick
+.include benches/settled_check.inc
 let vrefb = v(vrefb)
-let vref_raw = v(xdut.vref_raw)
-let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-let t_load = 0*time + 3.5m
-let t_unload = 0*time + 3.9m
-let t_kick = 0*time + 4.0m
-wrdata bufload.dat vref vrefb vref_raw icopy i(vdd) t_load t_unload t_kick
+let t_kick = 0*time + 20u
+wrdata bufload.dat vrefb t_kick
 .endc
 .end

@@ -1,18 +1,18 @@
 BURL iq: supply current on, settled
-* Also the mc bench (signoff's fixed-seed samples, each a fresh run).
-* EN_CORE and BYP come as 1.2 V logic through the kit's sg13g2_buf_1 on VDDL, in the
-* sequencer's order: both rise at 50 us, BYP falls 48 sleep-clock cycles later.
+* The enabled, released macro with the buffer off is found as an operating
+* point from the nodesets of benches/settled_off.inc; post.py settled
+* accepts it only without ngspice's transient fallback, with the start-up
+* released and every level shifter at its rails. EN_CORE comes as 1.2 V
+* logic through the kit's sg13g2_buf_1.
 .include spice/burl.spice
-* supplies rise from 0 in 20 us (the run starts from the all-zero state)
-vdd vdd 0 pwl(0 0 20u {vdd})
-vddl vddl 0 pwl(0 0 20u {vddl})
-ven ens 0 pwl(0 0 50u 0 50.02u {vddl})
+.param ns_byp=0 ns_code=0
+.include benches/settled_off.inc
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+ven ens 0 {vddl}
 xben en_core ens vddl 0 sg13g2_buf_1
-vbyp byps 0 pwl(0 0 50u 0 50.02u {vddl} 1.5149m {vddl} 1.51492m 0)
+vbyp byps 0 0
 xbbyp byp byps vddl 0 sg13g2_buf_1
-* the macro's logic pins with their route, 10 fF each
-cen en_core 0 10f
-cbyp byp 0 10f
 * the buffered output off, code 0, its pins held low; VREFB with 10 pF
 vlo lo 0 0
 xdut vdd vddl 0 en_core byp lo lo lo lo lo lo lo vref vrefb burl
@@ -22,11 +22,12 @@ cload vref 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(xdut.vref_raw) i(vdd) @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-tran 1u 4m
-let vref = v(vref)
-let vref_raw = v(xdut.vref_raw)
-let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-wrdata iq.dat vref vref_raw icopy i(vdd)
+op
+set settled_tag = op
+.include benches/settled_check.inc
+let vref_v = v(vref)
+let iq_na = -i(vdd)*1e9
+echo "vref_v = $&vref_v"
+echo "iq_na = $&iq_na"
 .endc
 .end

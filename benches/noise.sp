@@ -1,9 +1,11 @@
 BURL noise: noise at VREF and VREFB, 10 Hz to 100 kHz, filter in (.noise estimate)
 * Enabled, bypass open. ngspice has no periodic noise analysis; this is the
-* small-signal noise of the settled macro at its operating point, from a
-* transient start (optran); the run checks that the core is alive there
+* small-signal noise of the settled macro at its operating point, found from
+* the nodesets of benches/settled.inc and accepted by post.py settled
 * (review R4). No KLU here.
 .include spice/burl.spice
+.param ns_byp=0 ns_code=31
+.include benches/settled.inc
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}
 ven en_core 0 {vddl}
@@ -16,15 +18,11 @@ cloadb vrefb 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-* the operating point from a 4 ms transient at full supply with 2 us steps
-* (ngspice's optran), as from a power-up, since Newton from a guess does not
-* converge here; with the buffer on, 5 us steps let the first solve run away
-optran 0 0 0 2u 4m 20u
 op
-let vref_raw = v(xdut.vref_raw)
-let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+set settled_tag = op
+.include benches/settled_check.inc
 let vrefb = v(vrefb)
-wrdata noise_op.dat vref_raw icopy vrefb
+wrdata noise_op.dat vrefb
 noise v(vref) vdd dec 20 10 100k
 setplot noise1
 wrdata noise_density.dat onoise_spectrum

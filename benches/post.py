@@ -28,7 +28,6 @@ DRIFT_MAX = 0.0005             # share, VREF may move at most 0.05 % over that w
 CLOCK_PERIOD = 1.0 / 32768.0   # s, the sleep clock
 VDD_MIN = 2.0                  # V, the lowest supply: ramp start-up times count from here
 VREFB_TARGET = 1.200           # V, the trimmed output's level
-CODES = 64                     # trim codes, 0 to 63
 
 
 class BenchError(Exception):
@@ -225,9 +224,56 @@ def alive_window(cols, t1=None):
     return vr, icopy
 
 
-def alive_op(cols):
-    """Aliveness from an operating point table (one row)."""
-    check_alive(column(cols, "vref_raw")[0], abs(column(cols, "icopy")[0]))
+SHIFTERS = ("en", "byp", "buf", "t0", "t1", "t2", "t3", "t4", "t5")
+RAIL_TOL = 0.05                # V, a settled logic net within this of its rail
+
+
+def settled_start(d):
+    """Review R29: an operating point found from the nodesets stands only
+    without ngspice's transient fallback, with the start-up released (SUA
+    low, its sense X low and Y high), a live core, and every level shifter's
+    outputs at the rails that its input asks for (its VDDL-side inverse AL
+    low: Y at VDD and YB at VSS, and the other way round). Each table
+    settled_op_*.dat is judged in every row of a DC sweep, and in its first
+    point, the operating point, after a transient."""
+    tables = sorted(f for f in os.listdir(d) if f.startswith("settled_op_") and f.endswith(".dat"))
+    if not tables:
+        raise BenchError("no settled_op_*.dat table in %s" % d)
+    for table in tables:
+        cols = read_table(os.path.join(d, table))
+        rows = len(column(cols, "ck_vdd"))
+        if "time" in cols:
+            rows = 1
+        for k in range(rows):
+            settled_row(cols, k, "%s row %d" % (table, k + 1))
+        print("post: settled start accepted in %s, %d point(s)" % (table, rows))
+    log = os.path.join(d, "run.log")
+    if not os.path.isfile(log):
+        raise BenchError("missing ngspice log %s" % log)
+    with open(log, errors="replace") as fh:
+        if "Transient op started" in fh.read():
+            raise BenchError("the operating point needed ngspice's transient fallback")
+
+
+def settled_row(cols, k, row):
+    vdd, vddl = column(cols, "ck_vdd")[k], column(cols, "ck_vddl")[k]
+    check_alive(column(cols, "vref_raw")[k], abs(column(cols, "icopy")[k]))
+    if not (column(cols, "ck_sua")[k] < RAIL_TOL and column(cols, "ck_suab")[k] > vdd - RAIL_TOL):
+        raise BenchError("%s: the start-up still pulls (SUA %.3f V)" % (row, cols["ck_sua"][k]))
+    if not (column(cols, "ck_x")[k] < 0.1 and column(cols, "ck_y")[k] > vdd - RAIL_TOL):
+        raise BenchError("%s: the start-up's sense is not released (X %.3f V, Y %.3f V)"
+                         % (row, cols["ck_x"][k], cols["ck_y"][k]))
+    for name in SHIFTERS:
+        swing, inverse = column(cols, "ls_" + name)[k], column(cols, "ls_%s_al" % name)[k]
+        if inverse < RAIL_TOL:
+            ok = swing > vdd - 2 * RAIL_TOL
+        elif inverse > vddl - RAIL_TOL:
+            ok = swing < -vdd + 2 * RAIL_TOL
+        else:
+            ok = False
+        if not ok:
+            raise BenchError("%s: level shifter %s off its rails (Y - YB %.3f V, AL %.3f V)"
+                             % (row, name, swing, inverse))
 
 
 def box_tc_ppm(temps, values):
@@ -426,60 +472,40 @@ def emit(name, value):
     print("%s = %.6g" % (name, value))
 
 
-def bench_iq(d):
-    cols = read_table(os.path.join(d, "iq.dat"))
-    t = column(cols, "time")
-    alive_window(cols)
-    t0 = t[-1] - WINDOW
-    vref = settled(t, column(cols, "vref"))
-    iq = -mean_window(t, column(cols, "i(vdd)"), t0, t[-1])
-    emit("vref_v", vref)
-    emit("iq_na", iq * 1e9)
-
-
-def bench_ioff(d):
-    cols = read_table(os.path.join(d, "ioff.dat"))
-    t = column(cols, "time")
-    t_off = column(cols, "t_off")[0]
-    alive_window(cols, t_off)
-    t0 = t[-1] - WINDOW
-    if t0 < t_off + 1e-3:
-        raise BenchError("the off window starts less than 1 ms after EN_CORE falls")
-    emit("ioff_na", -mean_window(t, column(cols, "i(vdd)"), t0, t[-1]) * 1e9)
-    emit("iddl_off_na", -mean_window(t, column(cols, "i(vddl)"), t0, t[-1]) * 1e9)
-    emit("vref_off_v", mean_window(t, column(cols, "vref"), t0, t[-1]))
-
-
 def bench_tc(d):
-    temps, vals, codes, bufs = [], [], [], []
-    names = sorted(f for f in os.listdir(d) if f.startswith("tc_") and f.endswith(".dat"))
-    if not names:
-        raise BenchError("no tc_*.dat tables in %s" % d)
-    for f in names:
-        cols = read_table(os.path.join(d, f))
-        alive_window(cols)
-        t = column(cols, "time")
-        temps.append(float(f[3:-4]))
-        vals.append(settled(t, column(cols, "vref")))
-        codes.append(int(round(column(cols, "code")[0])))
-        bufs.append(settled_level(t, column(cols, "vrefb"), "VREFB at %s C" % f[3:-4]))
-    if min(temps) > 0 or max(temps) < 70:
-        raise BenchError("temperatures %s do not reach 0 and 70 C" % temps)
+    """Box TC of VREF and of VREFB at the picked code, from the DC sweeps of
+    the temperature (tables tc_to70.dat and tc_to0.dat, one or both)."""
+    points = {}
+    codes = set()
+    for name in ("tc_to70.dat", "tc_to0.dat"):
+        if not os.path.isfile(os.path.join(d, name)):
+            continue
+        cols = read_table(os.path.join(d, name))
+        for temp, vref, vrefb, code in zip(column(cols, "temp-sweep"), column(cols, "vref"),
+                                           column(cols, "vrefb"), column(cols, "code")):
+            points[round(temp, 6)] = (vref, vrefb)
+            codes.add(int(round(code)))
+    if not points:
+        raise BenchError("no tc_to70.dat or tc_to0.dat table in %s" % d)
+    temps = sorted(points)
+    if temps[0] > 0.01 or temps[-1] < 69.99:
+        raise BenchError("temperatures %.2f to %.2f C do not reach 0 and 70 C" % (temps[0], temps[-1]))
+    if len(codes) != 1:
+        raise BenchError("the sweeps ran at codes %s, one expected" % sorted(codes))
+    vals = [points[x][0] for x in temps]
+    bufs = [points[x][1] for x in temps]
+    for x, v, b in zip(temps, vals, bufs):
+        if not ALIVE_VREF[0] <= v <= ALIVE_VREF[1]:
+            raise BenchError("VREF %.4f V at %g C, outside %.2f..%.2f V" % (v, x, ALIVE_VREF[0], ALIVE_VREF[1]))
+        if not 0.8 * VREFB_TARGET <= b <= 1.25 * VREFB_TARGET:
+            raise BenchError("buffer dead: VREFB %.4f V at %g C" % (b, x))
     emit("tc_ppm", box_tc_ppm(temps, vals))
     emit("vref_min_v", min(vals))
     emit("vref_max_v", max(vals))
-    # VREFB at the code that the deck picked, from the runs made at it
-    code = max(set(codes), key=codes.count)
-    at = [(x, b) for x, b, c in zip(temps, bufs, codes) if c == code]
-    if len(at) < len(temps) - 1 or min(x for x, _ in at) > 0 or max(x for x, _ in at) < 70:
-        raise BenchError("too few runs at code %d for VREFB's box: %s" % (code, at))
-    for x, b in at:
-        if not 0.8 * VREFB_TARGET <= b <= 1.25 * VREFB_TARGET:
-            raise BenchError("buffer dead: VREFB %.4f V at %g C" % (b, x))
-    emit("tcb_ppm", box_tc_ppm([x for x, _ in at], [b for _, b in at]))
-    emit("tcb_code", code)
-    emit("vrefb_min_v", min(b for _, b in at))
-    emit("vrefb_max_v", max(b for _, b in at))
+    emit("tcb_ppm", box_tc_ppm(temps, bufs))
+    emit("tcb_code", codes.pop())
+    emit("vrefb_min_v", min(bufs))
+    emit("vrefb_max_v", max(bufs))
 
 
 def buffer_alive_op(cols):
@@ -490,7 +516,6 @@ def buffer_alive_op(cols):
 
 
 def bench_psrr(d):
-    alive_op(read_table(os.path.join(d, "psrr_op.dat")))
     buffer_alive_op(read_table(os.path.join(d, "psrr_op.dat")))
     cols = read_table(os.path.join(d, "psrr.dat"))
     f = column(cols, "frequency")
@@ -508,7 +533,6 @@ def bench_psrr(d):
 
 
 def bench_noise(d):
-    alive_op(read_table(os.path.join(d, "noise_op.dat")))
     buffer_alive_op(read_table(os.path.join(d, "noise_op.dat")))
     cols = read_table(os.path.join(d, "noise.dat"))
     total = column(cols, "onoise_total")[0]
@@ -524,7 +548,6 @@ def bench_noise(d):
 def bench_stab(d):
     pms = []
     for state in ("on", "off"):
-        alive_op(read_table(os.path.join(d, "stab_%s_op.dat" % state)))
         pm, ugf, gain = tian_margin(d, "stab_" + state)
         emit("pm_byp_%s_deg" % state, pm)
         emit("ugf_byp_%s_hz" % state, ugf)
@@ -552,9 +575,7 @@ def tian_margin(d, prefix):
 
 
 def bench_stab_buf(d):
-    cols = read_table(os.path.join(d, "stab_buf_op.dat"))
-    alive_op(cols)
-    buffer_alive_op(cols)
+    buffer_alive_op(read_table(os.path.join(d, "stab_buf_op.dat")))
     pms = []
     for load in ("2p", "20p"):
         pm, ugf, gain = tian_margin(d, "stab_buf_" + load)
@@ -755,7 +776,6 @@ def bench_loopstep(d):
     if t[-1] - t_step < 0.8e-3:
         raise BenchError("run ends %.3g ms after the step; at least 0.8 ms needed"
                          % ((t[-1] - t_step) * 1e3))
-    alive_window(cols, t_step)
     vb = column(cols, "vb")
     span = 0.2e-3
     final = mean_window(t, vb, t[-1] - span, t[-1])
@@ -770,30 +790,6 @@ def bench_loopstep(d):
     emit("vb_ring_pct", ring)
 
 
-def code_levels(t, v, t_first, t_code, count=CODES, share=0.2, margin=0.05):
-    """Level of v at each code of a staircase that starts at t_first and
-    holds each code for t_code: the mean over a share of the code that ends
-    a margin ahead of the next code's edge."""
-    return [mean_window(t, v, t_first + (k + 1 - share - margin) * t_code,
-                        t_first + (k + 1 - margin) * t_code)
-            for k in range(count)]
-
-
-def search_code(levels, target):
-    """Code whose level lies nearest the target, and its error in percent."""
-    code = min(range(len(levels)), key=lambda k: abs(levels[k] - target))
-    return code, (levels[code] - target) / target * 100
-
-
-def trim_steps(levels):
-    """Largest and smallest relative step between adjacent codes, in
-    percent, and the count of steps that do not go up."""
-    steps = [(b / a - 1) * 100 for a, b in zip(levels, levels[1:])]
-    if not steps:
-        raise BenchError("a staircase needs two or more codes")
-    return max(steps), min(steps), sum(1 for x in steps if x <= 0)
-
-
 def largest_step_after(t, v, edges, span, before=10e-6):
     """Largest excursion of v within span after each edge, from its mean
     over the time 'before' ahead of that edge, in percent of that mean."""
@@ -803,38 +799,6 @@ def largest_step_after(t, v, edges, span, before=10e-6):
         _, vs = _clip(t, v, te, te + span)
         worst = max(worst, max(abs(x - ref) for x in vs) / abs(ref) * 100)
     return worst
-
-
-def bench_trim(d):
-    cols = read_table(os.path.join(d, "trim.dat"))
-    t = column(cols, "time")
-    t0 = column(cols, "t_code0")[0]
-    tc = column(cols, "t_code")[0]
-    if t0 + CODES * tc > t[-1] + 1e-9:
-        raise BenchError("the run ends before code %d" % (CODES - 1))
-    alive_window(cols, t0)
-    vref, vrefb = column(cols, "vref"), column(cols, "vrefb")
-    # VREF must have settled before the code steps (review R5's drift bound)
-    vr0 = mean_window(t, vref, t0 - WINDOW, t0)
-    if span_window(t, vref, t0 - WINDOW, t0) / vr0 > DRIFT_MAX:
-        raise BenchError("VREF still moves over the 0.5 ms before the code steps")
-    levels = code_levels(t, vrefb, t0, tc)
-    if not 0.8 * VREFB_TARGET <= sum(levels) / len(levels) <= 1.25 * VREFB_TARGET:
-        raise BenchError("buffer dead: VREFB averages %.4f V over the codes"
-                         % (sum(levels) / len(levels)))
-    code, err = search_code(levels, VREFB_TARGET)
-    step_max, step_min, wrong = trim_steps(levels)
-    emit("vref_v", vr0)
-    emit("code", code)
-    emit("vrefb_err_pct", abs(err))
-    emit("vrefb_v", levels[code])
-    emit("step_max_pct", step_max)
-    emit("step_min_pct", step_min)
-    emit("wrong_way", wrong)
-    emit("gain_min", levels[0] / vr0)
-    emit("gain_max", levels[-1] / vr0)
-    emit("vref_code_step_pct", largest_step_after(t, vref, [t0 + k * tc for k in range(1, CODES)], tc))
-    emit("idd_buf_na", -mean_window(t, column(cols, "i(vdd)"), t0 - WINDOW, t0) * 1e9)
 
 
 KICK_JOINED = 80e-6            # s, how long each kick's cap stays joined
@@ -859,37 +823,31 @@ def recovery_time(t, v, t_event, span, tol, before=10e-6):
 
 
 def bench_bufload(d):
+    """Recovery of VREFB from kicks of a discharged cap, joined every 100 us
+    from t_kick; the settled level is VREFB's mean over 10 us before each."""
     cols = read_table(os.path.join(d, "bufload.dat"))
     t = column(cols, "time")
-    t_load, t_unload = column(cols, "t_load")[0], column(cols, "t_unload")[0]
     t_kick = column(cols, "t_kick")[0]
-    if t[-1] < t_kick + KICKS * 100e-6:
+    if t[-1] < t_kick + (KICKS - 1) * 100e-6 + KICK_JOINED:
         raise BenchError("the run ends before its last kick is over")
-    alive_window(cols, t_load)
     vrefb = column(cols, "vrefb")
-    free = mean_window(t, vrefb, t_load - WINDOW, t_load)
+    free = mean_window(t, vrefb, t_kick - 10e-6, t_kick)
     if not 0.8 * VREFB_TARGET <= free <= 1.25 * VREFB_TARGET:
-        raise BenchError("buffer dead: VREFB %.4f V before the load" % free)
-    if span_window(t, vrefb, t_load - WINDOW, t_load) / free > DRIFT_MAX:
-        raise BenchError("VREFB still moves over the 0.5 ms before the load")
-    loaded = mean_window(t, vrefb, t_unload - 100e-6, t_unload)
+        raise BenchError("buffer dead: VREFB %.4f V before the kicks" % free)
     kicks = [recovery_time(t, vrefb, t_kick + k * 100e-6, KICK_JOINED, 0.001)
              for k in range(KICKS)]
-    emit("vrefb_v", free)
-    emit("load_pct", abs(free - loaded) / free * 100)
     emit("kick_us", max(kicks) * 1e6)
     emit("kick_dip_pct", max((free - min(_clip(t, vrefb, t_kick + k * 100e-6,
                                                   t_kick + k * 100e-6 + KICK_JOINED)[1])) / free * 100
                              for k in range(KICKS)))
-    emit("idd_buf_na", -mean_window(t, column(cols, "i(vdd)"), t_load - WINDOW, t_load) * 1e9)
 
 
 BENCHES = {
-    "iq": bench_iq, "mc": bench_iq, "ioff": bench_ioff, "tc": bench_tc,
+    "settled": settled_start, "tc": bench_tc,
     "psrr": bench_psrr, "noise": bench_noise, "stab": bench_stab,
     "ramp_fast": bench_ramp, "ramp_slow": bench_ramp, "wake": bench_wake,
     "ramp_novddl": bench_novddl, "anystate": bench_anystate,
-    "loopstep": bench_loopstep, "trim": bench_trim,
+    "loopstep": bench_loopstep,
     "bufload": bench_bufload, "stab_buf": bench_stab_buf,
 }
 

@@ -1,8 +1,10 @@
 BURL psrr: rejection of VDD ripple at VREF and VREFB, DC to 100 kHz, filter in
 * Enabled, bypass open (the filter in), AC of 1 V on VDD. The operating
-* point comes from a transient start (optran), and the run checks that the
-* core is alive there (review R4).
+* point comes from the nodesets of benches/settled.inc, and post.py settled
+* accepts it (review R29).
 .include spice/burl.spice
+.param ns_byp=0 ns_code=31
+.include benches/settled.inc
 vdd vdd 0 dc {vdd} ac 1
 vddl vddl 0 {vddl}
 ven en_core 0 {vddl}
@@ -15,15 +17,11 @@ cloadb vrefb 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-* the operating point from a 4 ms transient at full supply with 2 us steps
-* (ngspice's optran), as from a power-up, since Newton from a guess does not
-* converge here; with the buffer on, 5 us steps let the first solve run away
-optran 0 0 0 2u 4m 20u
 op
-let vref_raw = v(xdut.vref_raw)
-let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+set settled_tag = op
+.include benches/settled_check.inc
 let vrefb = v(vrefb)
-wrdata psrr_op.dat vref_raw icopy vrefb
+wrdata psrr_op.dat vrefb
 ac dec 10 0.01 100k
 let vref = v(vref)
 wrdata psrr.dat vref

@@ -7,6 +7,11 @@ BURL stab: clamp loop phase margin, loop broken at VB (review R1)
 * high: Cf hangs on VREF_RAW) and off (filter in); pm_deg is the worse.
 .include build/stab/burl_open.spice
 .param byp_level=0
+.param ns_byp=0 ns_code=0
+.include benches/settled_open.inc
+* the break's two sides, at the level of VB
+.nodeset v(vb)={ns_vb}
+.nodeset v(vbo)={ns_vb}
 .csparam vddl_cs={vddl}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -25,31 +30,24 @@ set wr_vecnames
 foreach bypon 0 1
   if $bypon = 1
     alterparam byp_level=$&vddl_cs
+    alterparam ns_byp=1
     set state = on
-    set optstep = 6u
   else
     set state = off
-    set optstep = 5u
   end
   reset
-  * the operating point from an 8 ms transient at full supply (ngspice's
-  * optran), as from a power-up: Newton from a guess does not converge here.
-  * The bypass-on start takes a 6 us step, because at 5 us its first solve
-  * diverges at tt in the kit's PSP model (design notes entry 28)
-  optran 0 0 0 $optstep 8m 20u
   op
-  let vref_raw = v(xdut.vref_raw)
-  let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
-  wrdata stab_{$state}_op.dat vref_raw icopy
+  set settled_tag = $state
+  .include benches/settled_check.inc
   alter @vi[acmag]=1
   alter @ii[acmag]=0
-  ac dec 20 1m 10meg
+  ac dec 10 10m 100k
   let vx = v(vb)
   let ix = i(vi)
   wrdata stab_{$state}_v.dat vx ix
   alter @vi[acmag]=0
   alter @ii[acmag]=1
-  ac dec 20 1m 10meg
+  ac dec 10 10m 100k
   let vx = v(vb)
   let ix = i(vi)
   wrdata stab_{$state}_i.dat vx ix

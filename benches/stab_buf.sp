@@ -2,8 +2,13 @@ BURL stab_buf: the buffer's loop phase margin, loop broken at the tap, 2 and 20 
 * Tian's method at the FB net of a generated copy of the macro (make builds
 * build/stab/burl_tap_open.spice with scripts/open_loop.py --tap): the
 * divider's tap (FB, the driver side) is joined to the buffer's input (FBB)
-* by vi, and ii injects into FBB. Enabled, buffer on, code 31, filter in.
+* by vi, and ii injects into FBB. Enabled, buffer on, code 31, filter in, from
+* the operating point found with the nodesets of benches/settled.inc.
 .include build/stab/burl_tap_open.spice
+.param ns_byp=0 ns_code=31
+.include benches/settled_tap.inc
+* the break's two sides, at the tap's level
+.nodeset v(fb)={ns_fb} v(fbb)={ns_fb}
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
 ven en_core 0 {vddl}
@@ -17,14 +22,11 @@ ii 0 fbb dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-* the operating point from a 4 ms transient at 2 us steps (optran), as in
-* bench stab
-optran 0 0 0 2u 4m 20u
 op
-let vref_raw = v(xdut.vref_raw)
-let icopy = @n.xdut.xstart.xmp3.nsg13_hv_pmos[ids]
+set settled_tag = op
+.include benches/settled_check.inc
 let vrefb = v(vrefb)
-wrdata stab_buf_op.dat vref_raw icopy vrefb
+wrdata stab_buf_op.dat vrefb
 foreach load 2p 20p
   alter cloadb c=$load
   alter @vi[acmag]=1

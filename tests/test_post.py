@@ -28,45 +28,6 @@ def write_table(path, names, rows):
 
 
 class Trim(unittest.TestCase):
-    def staircase(self, levels, t_code=50e-6, t_first=1e-3):
-        t, v = [], []
-        for k in range(int(t_first / 1e-6)):
-            t.append(k * 1e-6)
-            v.append(levels[0] * 0.5)
-        for k, level in enumerate(levels):
-            for j in range(50):
-                t.append(t_first + k * t_code + j * t_code / 50)
-                v.append(level)
-        t.append(t_first + len(levels) * t_code)
-        v.append(levels[-1])
-        return t, v
-
-    def test_code_levels_read_each_code(self):
-        levels = [1.0 + 0.01 * k for k in range(8)]
-        t, v = self.staircase(levels)
-        got = post.code_levels(t, v, 1e-3, 50e-6, count=8)
-        for a, b in zip(got, levels):
-            self.assertAlmostEqual(a, b, places=9)
-
-    def test_search_code_picks_nearest_in_both_orders(self):
-        self.assertEqual(post.search_code([1.10, 1.19, 1.205, 1.30], 1.2)[0], 2)
-        self.assertEqual(post.search_code([1.30, 1.205, 1.19, 1.10], 1.2)[0], 1)
-        code, err = post.search_code([1.10, 1.194, 1.30], 1.2)
-        self.assertEqual(code, 1)
-        self.assertAlmostEqual(err, -0.5, places=9)
-
-    def test_trim_steps(self):
-        # steps of 1 %, 2 % and -0.5 %: largest 2, smallest -0.5, one wrong way
-        levels = [1.0, 1.01, 1.01 * 1.02, 1.01 * 1.02 * 0.995]
-        big, small, wrong = post.trim_steps(levels)
-        self.assertAlmostEqual(big, 2.0, places=9)
-        self.assertAlmostEqual(small, -0.5, places=9)
-        self.assertEqual(wrong, 1)
-        # a flat step counts as wrong too, and one level has no step
-        self.assertEqual(post.trim_steps([1.0, 1.0, 1.1])[2], 1)
-        with self.assertRaises(post.BenchError):
-            post.trim_steps([1.0])
-
     def test_largest_step_after_edges(self):
         # 1.0 V with a 2 mV bump after the second edge and 1 mV after the first
         t = [k * 1e-6 for k in range(1001)]
@@ -336,25 +297,85 @@ class Benches(unittest.TestCase):
             rc = post.main(["post.py", name, folder])
         return rc, out.getvalue()
 
-    def iq_table(self, folder, vref_raw, icopy):
-        t = [k * 1e-5 for k in range(501)]
-        write_table(os.path.join(folder, "iq.dat"),
-                    ["time", "vref", "vref_raw", "icopy", "i(vdd)"],
-                    [(x, vref_raw, vref_raw, icopy, -150e-9) for x in t])
+    def settled_table(self, folder, tag="op", rows=1, time=False, **change):
+        """A settled_op table of a released macro at 3.3 V, the enable and
+        bypass shifters at their rails (EN high, BYP low), code 0."""
+        row = {"ck_vdd": 3.3, "ck_vddl": 1.2, "ck_sua": 0.0, "ck_suab": 3.3, "ck_x": 0.01,
+               "ck_y": 3.3, "vref_raw": 0.96, "icopy": 3.4e-9,
+               "ls_en": 3.3, "ls_en_al": 0.0, "ls_byp": -3.3, "ls_byp_al": 1.2,
+               "ls_buf": -3.3, "ls_buf_al": 1.2}
+        for bit in range(6):
+            row["ls_t%d" % bit], row["ls_t%d_al" % bit] = -3.3, 1.2
+        names = (["time"] if time else []) + list(row)
+        table = []
+        for k in range(rows):
+            values = dict(row, **(change if k == rows - 1 else {}))
+            table.append(([k * 1e-6] if time else []) + [values[n] for n in row])
+        write_table(os.path.join(folder, "settled_op_%s.dat" % tag), names, table)
+        with open(os.path.join(folder, "run.log"), "w") as fh:
+            fh.write("Note: Simulation executed from .control section\n")
 
-    def test_iq_live(self):
+    def test_settled_accepts_a_released_macro(self):
         with tempfile.TemporaryDirectory() as d:
-            self.iq_table(d, 1.0, 3.4e-9)
-            rc, out = self.run_bench("iq", d)
+            self.settled_table(d)
+            rc, out = self.run_bench("settled", d)
             self.assertEqual(rc, 0, out)
-            self.assertIn("iq_na = 150", out)
 
-    def test_iq_dead_core_prints_nothing(self):
+    def test_settled_rejects_the_transient_fallback(self):
         with tempfile.TemporaryDirectory() as d:
-            self.iq_table(d, 0.0, 0.0)
-            rc, out = self.run_bench("iq", d)
+            self.settled_table(d)
+            with open(os.path.join(d, "run.log"), "a") as fh:
+                fh.write("Note: Transient op started\n")
+            rc, out = self.run_bench("settled", d)
             self.assertEqual(rc, 1)
-            self.assertNotIn("iq_na", out)
+            self.assertIn("transient fallback", out)
+
+    def test_settled_rejects_a_pulling_start_up(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.settled_table(d, ck_sua=1.26, ck_suab=0.0)
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 1)
+            self.assertIn("still pulls", out)
+
+    def test_settled_rejects_a_dead_core(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.settled_table(d, vref_raw=0.09, icopy=1e-11)
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 1)
+            self.assertIn("core dead", out)
+
+    def test_settled_rejects_a_shifter_against_its_input(self):
+        # the inverse AL says the input is high, but Y sits low: either way round
+        for swing, inverse in ((-3.3, 0.0), (3.3, 1.2), (0.2, 0.0), (-3.3, 0.6)):
+            with tempfile.TemporaryDirectory() as d:
+                self.settled_table(d, ls_t3=swing, ls_t3_al=inverse)
+                rc, out = self.run_bench("settled", d)
+                self.assertEqual(rc, 1, (swing, inverse))
+                self.assertIn("level shifter t3", out)
+
+    def test_settled_judges_every_point_of_a_sweep(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.settled_table(d, rows=5, ck_x=1.5)
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 1)
+            self.assertIn("row 5", out)
+
+    def test_settled_judges_a_transient_at_its_start_only(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.settled_table(d, rows=5, time=True, ls_buf=3.3, ls_buf_al=0.6)
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 0, out)
+            self.settled_table(d, tag="late", rows=1, time=True, ck_sua=3.3, ck_suab=0.0)
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 1)
+
+    def test_settled_needs_a_table(self):
+        with tempfile.TemporaryDirectory() as d:
+            with open(os.path.join(d, "run.log"), "w") as fh:
+                fh.write("done\n")
+            rc, out = self.run_bench("settled", d)
+            self.assertEqual(rc, 1)
+            self.assertIn("no settled_op", out)
 
     def ramp_table(self, folder, vref, sua_high=True):
         t = [k * 1e-5 for k in range(501)]            # 5 ms, ramp ends at 1 ms

@@ -51,7 +51,10 @@ settling.
 The core is first order in the model. On transistors VREF_RAW overshoots
 after the start-up's release (to about 1.17 V at tt) and rings for about
 1.5 ms, and tau_core_us is the least-squares fit of that whole rise, so use
-the transistor benches, not the model, for settling at READY.
+the transistor benches, not the model, for settling at READY. The model's
+filter also leaves out the buffer's input filter (50 MOhm and 2 pF to VF),
+which draws on VREF for a few hundred microseconds after the release, so
+the model's VREF reaches its level sooner after a wake than on transistors.
 
 ## Parameter files
 
@@ -63,87 +66,122 @@ comments. The model stops with a fatal error on a missing file, an unknown
 name, a name given twice or a missing one, and on tap fractions that leave
 0 to 1 for any code.
 
-The buffer's law is fitted from seven runs at seven codes (0, 8, 16, 31,
-48, 56, 63), one at each fit point, and checked at 2.7 V, 45 C and code 37,
-held out of the fit (figure errb_mv). VREF moves little over those points,
-so the fit cannot tell the offset from a small change of trim_frac0: the
-fitted offset (-13 to -8 mV) and gain at code 0 (1.140 to 1.145) are a pair
-that gives VREFB within 0.36 mV at the check point, not the buffer's own
-offset of about 1 mV and the divider's 1.1315.
+The settled terms come from DC sweeps with the buffer on (see the bench
+below). The buffer's law is fitted at codes 0, 31 and 63 and checked at
+2.7 V, 45 C and code 37, held out of the fit (figure errb_mv). The fit
+cannot fully tell the offset from a change of trim_frac0, because VREF
+moves only about 10 mV over the sweeps and the buffer's own offset
+moves with the temperature too. The fitted offset (-45 to +8 mV) and gain at
+code 0 (1.124 to 1.181) are a pair that gives VREFB within 0.7 mV at the
+check point, not the buffer's own offset of about 1 mV and the divider's
+1.1315.
 
 | parameter | fitted from |
 |---|---|
-| vref0_v, line_v_per_v, tc1_v_per_c, tc2_v_per_c2, line_tc_v_per_v_c | least squares over the settled VREF at seven points: 3.3 V at 0, 27 and 70 C, 2.0 and 3.6 V at 27 C, 2.0 V at 0 C and 3.6 V at 70 C |
-| iq0_na, iq_line_na_per_v, iq_tc_na_per_c | least squares over the settled supply current at the same points |
-| t_delay_us | time from EN_CORE's rise until VREF_RAW passes 1 % of its level |
+| vref0_v, line_v_per_v, tc1_v_per_c, tc2_v_per_c2, line_tc_v_per_v_c | least squares over the settled VREF at every point of the folded sweeps (about 30 points over 0 to 70 C and 2.0 to 3.6 V) |
+| iq0_na, iq_line_na_per_v, iq_tc_na_per_c | least squares over the supply current less the buffer's at the same points |
+| t_delay_us | time from EN_CORE's rise until VREF_RAW passes 1 % of its settled level at the corner |
 | tau_core_us | least-squares fit of the delayed first-order rise to VREF_RAW, up to the power-down |
 | t_release_us | time from EN_CORE rising to the start-up's release (SUA falling) |
 | tau_byp_us | how VREF tracks VREF_RAW while SUA is high |
-| tau_filt_us | how VREF tracks VREF_RAW from 0.5 ms after the release, once the buffer's input cap has taken its charge |
+| tau_filt_us | how VREF tracks VREF_RAW from 50 us after the release until EN_BUF rises, with the buffer's input filter as a second term |
 | tau_off_us | VREF's fall from 90 % to 10 % after EN_CORE falls, over ln 9 |
-| ioff_na | supply current over the last 0.5 ms, 1 ms after the power-down |
-| trim_frac0, trim_frac_step, vrefb_offset_v | VREFB = VREF / f + offset over the seven runs' settled VREF and VREFB, 1 ms after EN_BUF rises: the offset by golden-section search, f's line by least squares at each try |
+| ioff_na | mean supply current 0.2 to 0.3 ms after the power-down |
+| trim_frac0, trim_frac_step, vrefb_offset_v | VREFB = VREF / f + offset over the settled VREF and VREFB at every point with codes 0, 31 and 63: the offset by golden-section search, f's line by least squares at each try |
 | tau_buf_us | how VREFB tracks its target over 0.5 ms after EN_BUF rises in the wake run |
-| idd_buf_na | mean rise of the supply current when EN_BUF rises, over the seven runs (buffer, divider and input filter) |
+| idd_buf_na | the buffer's and the divider's supply current (devices XM3A, XM4A, XM5 and XMP0 of burl_buf), its mean at each code, then over the codes |
 
 The tracking time constants come from the integral form of
 dVREF/dt = (VREF_RAW - VREF) / tau, by least squares of VREF's change
-against the integral of the gap.
+against the integral of the gap. For tau_filt_us a second gap, VREF - VF
+over its own time constant, stands for the buffer's input filter, whose
+draw a single term would take for a slower filter. With it the fit moves
+by under 5 % when its window ends anywhere from 0.6 to 1.1 ms.
+
+The off current still falls 0.3 ms after the power-down, so ioff_na is an
+upper bound: over the next 1.2 ms it falls to about 0.4 of it at tt and 0.2
+at slow. Bench ioff gives the off current itself.
 
 ## The model bench
 
 The bench benches/model.py runs at each corner with
 `signoff sim signoff/burl.toml model --corner tt`. It simulates the macro
-with the extracted burl_core and the other blocks as schematics, in eight
-transient runs, three at a time. Every run ramps VDD and VDDL from 0 V in
-20 us, raises EN_CORE at 50 us through the kit's sg13g2_buf_1 on VDDL, and
-holds BYP low, so that the start-up's bypass and then the filter carry
-VREF. The settled VREF of a run is its mean over 3.0 to 3.5 ms, taken only
-from a live core and only if VREF moves less than 0.2 mV in that time.
+with the extracted burl_core and the other blocks as schematics, in two
+ngspice runs at once, and fails with its reason and no figure on a failed
+simulation (a collapsed timestep included), a failed fit or a missing value.
 
-The wake run, at the corner's own supply and temperature, is one of the fit
-points, and it also powers the core down at 3.51 ms for the off figures.
-The check run at 2.7 V and 45 C is held out of the fit. Once the parameter
-file is written, Icarus runs the model with model/burl_model_tb.sv over the
-points that the figures need, each held for 25 of the slowest time
-constants. With `+en_buf` (and `+code=N`, 0 by default) the model
-testbench also runs the buffer and prints a `buffered` line of VREFB after
-each point.
+The settled run starts from the operating point of the enabled macro with
+the buffer on, found from the nodesets of benches/settled.inc at the
+corner's own supply and temperature, where they are exact. From there DC
+sweeps step on, each point starting from the last:
+
+- The temperature runs from the corner to the farther end of 0 to 70 C at
+  code 0, and to the other end at code 31 where the corner lies inside the
+  range, in steps of at most 2.5 C, while a B source folds VDD to and fro
+  between 2.0 and 3.6 V at 0.1 V/C.
+- An operating point at the corner gives each fit code that no sweep took.
+- A sweep with VDD linear in the temperature reaches the check point,
+  2.7 V and 45 C, at code 37.
+
+Every point of every sweep must pass the settled check of benches/post.py
+(start-up released, core alive, level shifters at their rails). The
+supply current with the buffer off is the macro's less the buffer's, read
+from the buffer's four supply devices. The test tests/test_model_fit.py
+holds that list to burl_buf, and the bench fails if what is left moves by
+more than 1 nA between codes at the corner. At tt it matched sweeps with
+the buffer off to 2 pA at codes 0 to 37, while at code 63 the rest of the
+macro draws 0.6 nA less. With the buffer on, VREF is within nanovolts of
+its level with the buffer off.
+
+The wake run powers up from 0 V at the corner's own supply and
+temperature: VDD and VDDL ramp in 20 us, EN_CORE rises at 50 us through the
+kit's sg13g2_buf_1 on VDDL with BYP low, EN_BUF rises at 0.6 ms, both fall
+at 1.11 ms, and the run ends at 1.41 ms, at a 1 us timestep bound.
+
+Once the parameter file is written, Icarus runs the model with
+model/burl_model_tb.sv over the points that the figures need, each held
+for 25 of the slowest time constants. With `+en_buf` (and `+code=N`, 0 by
+default) the model testbench also runs the buffer and prints a `buffered`
+line of VREFB after each point.
 
 | figure | meaning |
 |---|---|
-| model.err_mv | the model's settled VREF against the check run, at 2.7 V and 45 C |
+| model.err_mv | the model's settled VREF against the transistors at 2.7 V and 45 C |
+| model.errb_mv | the model's settled VREFB against the transistors at 2.7 V, 45 C and code 37 |
 | model.vref_v | the model's settled VREF at 3.3 V and 27 C |
 | model.tc_ppm | box-method temperature coefficient of the model's VREF, 0 to 70 C in 1 C steps at 3.3 V |
 | model.line_mv_per_v | the model's VREF change from 2.0 to 3.6 V at 27 C, per volt |
 | model.t_delay_us, model.tau_filt_us | the fitted parameters |
+| model_wake.tau_filt_us | tau_filt_us from the same wake, run only up to 0.6 ms |
 
-Row model holds err_mv to at most 2 mV at every corner. Row model_filter
-holds tau_filt_us to at least 60 us, so that the filter's corner stays
-under the clamp loop's crossover. The planted fault
+Row model holds err_mv to at most 2 mV at every corner, and row
+model_vrefb holds errb_mv to at most 2 mV. Row model_filter holds
+tau_filt_us to at least 60 us, so that the filter's corner stays under the
+clamp loop's crossover. It is judged on bench model_wake (the command
+`python3 benches/model.py wake`), which runs the wake only up to the end of
+the filter's fit, so that its planted fault costs a short run: the fault
 tests/faults/filter_ports_swapped.patch wires the filter backwards at the
 top level, and row model_filter must then fail.
 
-A run whose timestep collapses at the start-up's release is made once more
-with a 0.5 us step. Any other failed simulation, a failed fit or a missing
-value ends the bench with its reason and no figure.
-
 ## Results
 
-These figures come from the run of `make model-params` that wrote the
-committed parameter files, with the extracted burl_core. The model's
-temperature coefficient agrees with bench tc on transistors (161, 148 and
-176 ppm/C), and its supply current with bench iq (139.9 nA at tt).
+These figures come from the model bench and bench model_wake at each
+corner, with the extracted burl_core. The model's temperature coefficient
+agrees with bench tc on transistors (161, 148 and 176 ppm/C), and its
+supply current with bench iq (139.9 nA at tt).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| model.err_mv | 0.026 | 0.024 | 0.037 |
+| model.err_mv | 0.002 | 0.003 | 0.013 |
+| model.errb_mv | 0.21 | 0.16 | 0.69 |
 | model.vref_v | 0.9625 | 1.0059 | 0.9170 |
-| model.tc_ppm | 160.3 | 147.7 | 175.7 |
-| model.line_mv_per_v | 0.012 | 0.031 | 0.036 |
-| model.t_delay_us | 5.9 | 24.9 | 4.1 |
-| model.tau_filt_us | 170.1 | 244.2 | 103.7 |
+| model.tc_ppm | 160.0 | 146.0 | 175.7 |
+| model.line_mv_per_v | 0.016 | 0.037 | 0.049 |
+| model.t_delay_us | 5.9 | 24.9 | 4.0 |
+| model.tau_filt_us, model_wake.tau_filt_us | 178.1 | 255.4 | 113.2 |
 
-On a copy with tests/faults/filter_ports_swapped.patch applied, the bench
-gives tau_filt_us of 27.9, 36.8 and 18.2 us at tt, slow and fast, and row
-model_filter fails at every corner, while err_mv and tc_ppm stay as above.
+The model bench takes 111, 123 and 116 core-seconds of ngspice at tt,
+slow and fast, and bench model_wake 49, 57 and 43. On a copy with
+tests/faults/filter_ports_swapped.patch applied, bench model_wake gives
+tau_filt_us of 35.8, 46.5 and 25.2 us at tt, slow and fast, and row
+model_filter fails at every corner.
