@@ -87,7 +87,7 @@ mc-long: all
 # crossings outside CI: every block bench and iq, ramp_fast and wake at the
 # eight crossing corners (results in doc/design-notes.md)
 crossings: all
-	$(SIGNOFF) sim crossings/burl_crossings.toml blk_bias blk_stack blk_start blk_filt blk_ls blk_buf blk_trim iq ramp_fast wake --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim crossings/burl_crossings.toml blk_bias blk_stack blk_start blk_filt blk_ls blk_buf blk_trim blk_trim_settle iq ramp_fast wake --corner $(CROSSINGS) --out build/crossings
 
 # the model's parameter files, one per corner, from the model bench (generated,
 # committed). The bench runs two ngspice processes of its own, so the
@@ -106,7 +106,7 @@ model-params: all
 # rejection, noise density and VREFB against the code at the three corners (signoff sim exits non-zero when a row
 # misses; the plots need only the run's tables)
 datasheet-plots: all build/venv/bin/python
-	-$(SIGNOFF) sim signoff/burl.toml tc psrr noise trim --samples 2 --corner tt,slow,fast --out build/datasheet
+	-$(SIGNOFF) sim signoff/burl.toml tc psrr noise trim_macro --corner tt,slow,fast --out build/datasheet
 	build/venv/bin/python scripts/plot_datasheet.py build/datasheet/spec doc
 
 # the model's VREF over 0 to 70 C in 1 C steps at 2.0, 3.3 and 3.6 V, from the

@@ -128,6 +128,16 @@ if whole and alive and followed
   echo "step_max_pct = $&smax"
   echo "step_min_pct = $&smin"
   echo "wrong_way = $&wrong"
+
+  * the curve for the datasheet, in lines that carry no figure
+  let vref0 = v(vref)[1]
+  echo "trim_macro: vref $&vref0"
+  let k = 0
+  while k < 64
+    let g = gain[k]
+    echo "trim_macro: code $&k gain $&g"
+    let k = k + 1
+  end
 else
   echo "trim_macro: no figure (whole sweep $&whole, gain in range $&alive, code lines $&followed)"
 end

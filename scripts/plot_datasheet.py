@@ -22,22 +22,27 @@ def corner_dir(spec, bench, corner):
     return path
 
 
+def tc_sweeps(spec, corner):
+    """(temperature, VREF, VREFB, code) of the tc bench's DC sweeps."""
+    path = corner_dir(spec, "tc", corner)
+    points = {}
+    for name in ("tc_to70.dat", "tc_to0.dat"):
+        if os.path.isfile(os.path.join(path, name)):
+            cols = post.read_table(os.path.join(path, name))
+            for temp, vref, vrefb, code in zip(post.column(cols, "temp-sweep"), post.column(cols, "vref"),
+                                               post.column(cols, "vrefb"), post.column(cols, "code")):
+                points[round(temp, 6)] = (vref, vrefb, int(round(code)))
+    temps = sorted(points)
+    if not temps or temps[0] > 0.01 or temps[-1] < 69.99:
+        raise SystemExit("plot_datasheet: the tc sweeps at %s do not reach 0 and 70 C" % corner)
+    return [(x,) + points[x] for x in temps]
+
+
 def vref_against_temperature(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner, label in CORNERS:
-        path = corner_dir(spec, "tc", corner)
-        points = []
-        for name in os.listdir(path):
-            if name.startswith("tc_") and name.endswith(".dat"):
-                cols = post.read_table(os.path.join(path, name))
-                points.append((float(name[3:-4]), post.settled(post.column(cols, "time"), post.column(cols, "vref"))))
-        if not points:
-            raise SystemExit("plot_datasheet: no tc tables in %s" % path)
-        points.sort()
-        temps = [p[0] for p in points]
-        if temps[0] > 0 or temps[-1] < 70:
-            raise SystemExit("plot_datasheet: tc at %s reaches only %g to %g C" % (corner, temps[0], temps[-1]))
-        vals = [p[1] for p in points]
+        points = tc_sweeps(spec, corner)
+        temps, vals = [p[0] for p in points], [p[1] for p in points]
         tc = post.box_tc_ppm(temps, vals)
         ax.plot(temps, vals, "o-", ms=3, label="%s (%.0f ppm/C)" % (label.rsplit(",", 1)[0], tc))
         print("vref_temp: %s %d temperatures, %.1f ppm/C" % (corner, len(temps), tc))
@@ -89,20 +94,8 @@ def noise_density(spec, out):
 def vrefb_against_temperature(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
     for corner, label in CORNERS:
-        path = corner_dir(spec, "tc", corner)
-        runs = []
-        for name in os.listdir(path):
-            if name.startswith("tc_") and name.endswith(".dat"):
-                cols = post.read_table(os.path.join(path, name))
-                t = post.column(cols, "time")
-                runs.append((float(name[3:-4]), int(round(post.column(cols, "code")[0])),
-                             post.settled_level(t, post.column(cols, "vrefb"), name)))
-        if not runs:
-            raise SystemExit("plot_datasheet: no tc tables in %s" % path)
-        codes = [r[1] for r in runs]
-        code = max(set(codes), key=codes.count)
-        points = sorted((x, v) for x, c, v in runs if c == code)
-        temps, vals = [p[0] for p in points], [p[1] for p in points]
+        points = tc_sweeps(spec, corner)
+        temps, vals, code = [p[0] for p in points], [p[2] for p in points], points[0][3]
         tc = post.box_tc_ppm(temps, vals)
         ax.plot(temps, vals, "o-", ms=3, label="%s, code %d (%.0f ppm/C)" % (label.rsplit(",", 1)[0], code, tc))
         print("vrefb_temp: %s code %d, %d temperatures, %.1f ppm/C" % (corner, code, len(temps), tc))
@@ -117,23 +110,28 @@ def vrefb_against_temperature(spec, out):
 
 def vrefb_against_code(spec, out):
     fig, ax = plt.subplots(figsize=(6, 3.6))
-    folder = os.path.join(spec, "trim")
-    if not os.path.isdir(folder):
-        raise SystemExit("plot_datasheet: no run folder %s" % folder)
     for corner, label in CORNERS:
-        runs = sorted(n for n in os.listdir(folder) if n == corner or n.startswith(corner + "_sample_"))
-        if not runs:
-            raise SystemExit("plot_datasheet: no trim run at %s" % corner)
-        cols = post.read_table(os.path.join(folder, runs[0], "trim.dat"))
-        levels = post.code_levels(post.column(cols, "time"), post.column(cols, "vrefb"),
-                                  post.column(cols, "t_code0")[0], post.column(cols, "t_code")[0])
-        ax.plot(range(len(levels)), levels, ".-", ms=3, lw=0.8, label="%s, %s" % (label, runs[0].replace("_", " ")))
-        print("vrefb_code: %s %s, %.4f to %.4f V" % (corner, runs[0], levels[0], levels[-1]))
+        log = os.path.join(corner_dir(spec, "trim_macro", corner), "run.log")
+        if not os.path.isfile(log):
+            raise SystemExit("plot_datasheet: no trim_macro run at %s" % corner)
+        vref, gains = None, {}
+        with open(log) as fh:
+            for line in fh:
+                words = line.split()
+                if line.startswith("trim_macro: vref "):
+                    vref = float(words[2])
+                elif line.startswith("trim_macro: code "):
+                    gains[int(float(words[2]))] = float(words[4])
+        if vref is None or sorted(gains) != list(range(64)):
+            raise SystemExit("plot_datasheet: trim_macro at %s printed no whole curve" % corner)
+        levels = [gains[k] * vref for k in range(64)]
+        ax.plot(range(64), levels, ".-", ms=3, lw=0.8, label=label)
+        print("vrefb_code: %s, %.4f to %.4f V" % (corner, levels[0], levels[-1]))
     ax.axhline(post.VREFB_TARGET, color="k", lw=0.8, ls="--", label="1.200 V")
     ax.set_xlabel("code T[5:0]")
     ax.set_ylabel("VREFB (V)")
-    ax.set_title("VREFB against the trim code, one run a corner\n(%s)"
-                 % SOURCE.replace("make datasheet-plots", "bench trim"), fontsize=9)
+    ax.set_title("VREFB against the trim code, nominal, VREFB/VREF x VREF\n(%s)"
+                 % SOURCE.replace("make datasheet-plots", "bench trim_macro"), fontsize=9)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     fig.tight_layout()

@@ -20,7 +20,8 @@ CORNERS = ("tt", "slow", "fast")
 
 # benches that simulate schematics only: the loop-break copy of the core and
 # the block benches; every other bench runs the extracted core in the macro
-SCHEMATIC_BENCHES = {"stab", "blk_bias", "blk_stack", "blk_start", "blk_filt", "blk_ls", "blk_buf", "blk_trim"}
+SCHEMATIC_BENCHES = {"stab", "blk_bias", "blk_stack", "blk_start", "blk_filt", "blk_ls", "blk_buf", "blk_trim",
+                     "blk_trim_settle"}
 
 
 def rows_of(paths):

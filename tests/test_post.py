@@ -27,7 +27,7 @@ def write_table(path, names, rows):
             fh.write(" " + "  ".join("%.10e" % x for x in row) + "\n")
 
 
-class Trim(unittest.TestCase):
+class StepsAndRecovery(unittest.TestCase):
     def test_largest_step_after_edges(self):
         # 1.0 V with a 2 mV bump after the second edge and 1 mV after the first
         t = [k * 1e-6 for k in range(1001)]

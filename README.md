@@ -76,40 +76,61 @@ doc/design_review.rst.
 
 ## Results
 
-The figures below come from run C3, `bash .ci/run` on a clean clone of
-commit 2e8658a, with the drawn burl_core extracted inside the otherwise
-schematic macro (stab breaks the clamp loop in a schematic copy). Run C3
-took 51 minutes of wall time (3069 s) on 8 cores with nothing else running:
-44 minutes in the spec stage of signoff/burl.toml and 5 in its planted
-faults. That is over the 30-minute aim. The macro benches run 4 to 5.4 ms
-of simulated time each because VREF settles slowly at slow, and larger
-timesteps collapse at logic edges and at the release: a 5 us bound collapsed 5 of
-260 runs, and the 2 us bound of run C3 one trim run of a second mismatch
-draw, so the benches that stepped at 1 us before run C3 step at 1 us again
-(design notes, entry 42). Run C4, `bash .ci/run` on a clean clone of
-commit a61f6bf with the 1 us step back, took 64 minutes (3867 s) with nothing
-else running, 53 of them in the spec stage and 8 in the faults; this is
-CI's present wall time. Runs C3 and C4 ended SIGNOFF OPEN for signoff/burl.toml,
-where every failed row is on the pending list, and SIGNOFF PASS for
-signoff/burl_core.toml. All five planted faults were caught. The full
-characteristics, with min, typ and max, are in doc/datasheet.md.
+The benches whose rows judge a settled macro (iq, mc, tc, bufload, psrr,
+noise, stab, stab_buf, loopstep, ioff, the trim search and the model's
+settled terms) start from an operating point found with nodesets on every
+net, and accept it only without ngspice's transient fallback, with the
+start-up released and every level shifter at its rails (design notes,
+entry 43). The trim search reads VREFB at code 31 and computes the code as
+the datasheet's procedure does; the 64-code staircase under mismatch runs
+on the divider alone, and one macro staircase a corner shows the same
+steps (entry 44). The model's settled terms come from DC sweeps, and one
+short wake gives its dynamics (entry 45). The start-up benches (wake,
+ramp_fast, ramp_slow, ramp_mc, anystate, ramp_novddl) still power up from
+zero and wait about 4 ms for the release's slow tail; they are the next
+change (signoff/pending).
+
+The figures below come from run C5 (below) for the benches that this
+change sized, where they agree with the `signoff sim` runs of the design
+notes (runs S1 to S10, fin2 and M6 on the same tree); the rows of the
+benches that it left alone show run C3's figures. The full characteristics, with min, typ and max, are in
+doc/datasheet.md.
+
+Run C5, `env time -v bash .ci/run` on a clean clone of commit dda25b5 with
+an empty HOME on 8 cores, took 505 core-minutes of CPU time (user plus
+system) and 83 minutes of wall time, against 409 and 57 for commit
+33e4000. For its first 40 minutes it shared the machine with the ramp runs
+of `make mc-long` (three to five more ngspice processes), so its wall time
+is longer than CI's alone would be, and its CPU time is higher too: with
+up to 13 ngspice processes on 8 cores each run took more CPU time than it
+does alone, so the 505 core-minutes are not comparable with the 409 of
+33e4000, and a run on an idle machine has not been made. It ended
+SIGNOFF OPEN for signoff/burl.toml (61 of 64 rows met, the three misses on
+the pending list, all four planted faults caught) and SIGNOFF PASS for
+signoff/burl_core.toml, so CI was green. The benches that this change
+sized (trim, model, mc and the settled benches) fell from about 200 to
+about 62 core-minutes; the start-up benches (anystate, ramp_mc, wake,
+ramp_slow, ramp_fast, ramp_novddl) took about 490 core-minutes of run time
+in that run, which is why the whole run stays over the 150 core-minutes
+that a 2-core machine allows (signoff/pending). The design notes (entry 46) list the core-minutes of
+every bench beside the plan's budget.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | iq_on | at most 400 nA | 139.9 | - | - |
-| vref_sigma | at most 2 % | 1.19 | - | - |
-| tc | at most 200 ppm/C | 160.8 | 149.2 | 177.0 |
+| vref_sigma | at most 2 % | 1.24 | - | - |
+| tc | at most 200 ppm/C | 160.9 | 147.6 | 177.0 |
 | psrr | at least 25 dB | 30.36 | 32.17 | 28.07 |
 | noise | at most 200 uVrms | 72.5 | 68.5 | 78.8 |
 | ready_settle | at most 0.5 % | 0.019 | 0.187 | 0.016 |
-| ioff (70 C) | at most 10 nA | 0.053 | 0.014 | 0.40 |
+| ioff (70 C), after a power-down from the buffer on | at most 10 nA | 0.054 | 0.012 | 0.40 |
 | function | 0.85 to 1.15 V | 0.9625 | 1.0003 | 0.9225 |
 | stability | at least 45 deg | 60.7 | 64.7 | 56.2 |
-| clamp_loop_ringing (extracted) | at most 23 % | 11.2 | 7.8 | 14.9 |
+| clamp_loop_ringing (extracted, buffer on) | at most 23 % | 11.4 | 8.1 | 15.3 |
 | startup_fast | at most 2 ms | 1.07 | 1.81 | 0.71 |
 | startup_mismatch | at most 2 ms | 1.46 | 1.96 | 1.04 |
 | startup_any_state | at most 2 ms | 1.07 | 1.81 | 0.76 |
-| model (err_mv) | at most 2 mV | 0.027 | 0.023 | 0.048 |
+| model (err_mv) | at most 2 mV | 0.0018 | 0.0031 | 0.0126 |
 | ready_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - |
 | slack_setup, slack_hold (flow) | at least 0 ns | 29515, 0.183 | - | - |
@@ -121,18 +142,20 @@ The buffered output VREFB, with its own limits and aims:
 
 | row | limit (aim) | tt | slow | fast |
 |---|---|---|---|---|
-| vrefb_tc, at the code picked for 1.200 V | at most 200 ppm/C (VREF's + 10) | 165.5 | 155.0 | 184.2 |
-| vrefb_load, 0 to 100 nA | at most 0.1 % (0.05) | 0.010 | 0.004 | 0.016 |
-| vrefb_kick, 1 pF joined, 10 pF load | at most 50 us (30) | 57.2 | 75.3 | 42.8 |
+| vrefb_tc, at the code picked for 1.200 V | at most 200 ppm/C (VREF's + 10) | 165.6 | 152.3 | 184.2 |
+| vrefb_load, 0 to 100 nA, DC | at most 0.1 % (0.05) | 0.010 | 0.011 | 0.016 |
+| vrefb_kick, 1 pF joined, 10 pF load | at most 50 us (30) | 55.9 | 74.0 | 41.5 |
 | buffer_stability, 2 and 20 pF | at least 45 deg (60) | 62.8 | 61.7 | 64.9 |
 | vrefb_psrr, 2, 10 and 20 pF | at least 25 dB (30) | 27.5 | 28.4 | 27.1 |
 | vrefb_noise | at most 200 uVrms (150) | 157.7 | 150.0 | 170.1 |
-| iq_buffer, macro with the buffer on | at most 400 nA (280 at tt) | 270.2 | 219.1 | 367.1 |
+| iq_buffer, macro with the buffer on | at most 400 nA (280 at tt) | 270.2 | 219.2 | 367.1 |
+| iq_after_buffer_off, 0.1 ms after EN_BUF alone falls | at most 200 nA | 141.3 | - | - |
 | vrefb_ready_settle | at most 0.5 % (0.1) | 0.031 | 0.309 | 0.025 |
 | vref_enbuf_step | at most 0.05 % (0.02) | 0.015 | 0.020 | 0.017 |
 | readyb_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
-| model_vrefb (errb_mv) | at most 2 mV | 0.18 | 0.10 | 0.35 |
-| trim_monotonic_block, trim_step_block (%) | 0, at most 0.6 % | 0, 0.38 | 0, 0.39 | 0, 0.38 |
+| model_vrefb (errb_mv) | at most 2 mV | 0.21 | 0.16 | 0.69 |
+| trim_monotonic_block, trim_step_block (%) | 0, at most 0.6 % | 0, 0.379 | 0, 0.379 | 0, 0.379 |
+| trim_monotonic_macro, trim_step_macro (%) | 0, at most 0.6 % | 0, 0.379 | 0, 0.379 | 0, 0.379 |
 | novddl_buffer_off, novddl_code_zero, novddl_vrefb_low (V) | 0.2, 0.2, 0.05 | 0.018, 0.016, 0.011 | 0.018, 0.017, 0.006 | 0.016, 0.015, 0.013 |
 
 The rows under mismatch, ten fixed-seed samples a corner (thirty at tt for
@@ -140,15 +163,19 @@ vref_sigma), worst sample:
 
 | row | limit (aim) | tt | slow | fast |
 |---|---|---|---|---|
-| vref_mismatch_typical, vref_mismatch_corners | 0.85 to 1.15 V | 0.9441 to 0.9822 | 0.9936 to 1.0095 | 0.9158 to 0.9315 |
+| vref_mismatch_typical, vref_mismatch_corners | 0.85 to 1.15 V | 0.9418 to 0.9839 | 0.9938 to 1.0096 | 0.9158 to 0.9315 |
 | startup_mismatch, 2.0 and 3.6 V | at most 2 ms | 1.46 | 1.96 | 1.04 |
-| vrefb_trim_error | at most 0.5 % (0.2) | 0.169 | 0.179 | 0.164 |
-| vrefb_trim_step | at most 0.6 % (0.4) | 0.459 | 0.494 | 0.412 |
+| vrefb_trim_error | at most 0.5 % (0.2) | 0.167 | 0.162 | 0.174 |
+| vrefb_trim_step (divider alone) | at most 0.6 % (0.4) | 0.397 | 0.396 | 0.396 |
 | vrefb_trim_monotonic | 0 | 0 | 0 | 0 |
-| vref_code_step | at most 0.05 % (0.02) | 0.00002 | 0.0010 | 0.00003 |
+| vref_code_step | at most 0.05 % (0.02) | 0.0005 | 0.0006 | 0.0003 |
 
 The flow's slack is the worst over its slow and fast corners with
-a 5 % derate.
+a 5 % derate. Rows of the benches that this change left alone (wake,
+ramp_fast, ramp_slow, ramp_mc, anystate, ramp_novddl, bias, the block
+benches, flow and seq) show run C3's figures. vrefb_trim_step under
+mismatch is now the divider's own step (bench blk_trim, DC); the old
+figure included VREFB's settling within 30 us a code in the staircase.
 
 Missed now, and pending with their reasons and three recorded attempts
 each: gate_oxide and enlb_swing (out_of_reach, doc/attempts/), and
@@ -208,8 +235,12 @@ results are recorded in doc/design-notes.md:
     make model-params # refit the model's parameter files at every corner
     make tc-model     # the model's VREF over 0 to 70 C in 1 C steps
     make mc-long      # mismatch with 20 samples, two draws: VREF at every
-                      # corner, the 10 us ramp at 2.0 and 3.6 V and the trim
-                      # search; then the trim search at the crossings
+                      # corner, the 10 us ramp at 2.0 and 3.6 V, the trim
+                      # search and the divider's staircase; then the trim
+                      # search at the crossings
+    make nodesets     # regenerate the settled benches' nodesets
+                      # (benches/settled*.inc) from power-ups at the three
+                      # corners; needed after a change of the circuit
     make crossings    # every block bench and iq, ramp_fast and wake at the
                       # eight crossing corners of crossings/burl_crossings.toml
     make layout-plot  # doc/burl_core.png from the drawn core
@@ -237,6 +268,10 @@ all that failed is on the pending list (signoff/pending).
 - benches/: plain ngspice decks, one a row group, and three command benches
   (bias.py finds MN5 in the core as simulated; model.py fits the model's
   parameters and checks the model; kit_rules.sh measures the drawn core);
+  the settled benches start from an operating point found with the
+  nodesets of benches/settled*.inc (generated by scripts/gen_nodesets.py
+  from the power-ups of nodesets/op_dump.sp), which `post.py settled`
+  accepts only without ngspice's transient fallback;
   the sequencer's bench is tb/run_seq.py and the flow's flow/run_flow.py;
   benches/post.py reads each run's tables and prints its
   figures, with the aliveness, window and drift checks of the design review;
@@ -244,7 +279,9 @@ all that failed is on the pending list (signoff/pending).
 - signoff/: the configurations, the locked limits (a copy, never edited) and
   the pending list; crossings/ holds the configuration of the crossings
 - scripts/: generators (the trim divider's netlist, the open-loop copies,
-  the results table, the plots) and the kit-rule script
+  the settled benches' nodesets, the results table, the plots), the
+  kit-rule script, and bench_cost.py, which sums the core-minutes of each
+  bench of a signoff run
 - tests/: unit tests of the measures, the model's fit, the sequencer bench's
   and the flow's report reading, and of the kit-rule script
   (tests/cases/ holds their inputs, typed out by tests/make_rule_cases.py),

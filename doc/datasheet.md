@@ -76,7 +76,11 @@ burl_core, extracted with its capacitances, inside the otherwise schematic
 macro, and the figures of VREFB from run C3 (`bash .ci/run` on a clean clone
 of commit 2e8658a, the same way, with burl_buf and burl_trim as schematics).
 Run C3 also shows how the buffered output moved VREF's own rows; the lines
-marked C3 below give its figures. The corners are tt (3.3 V,
+marked C3 below give its figures. The rows of the benches that start from
+the settled operating point (iq, mc, tc, psrr, noise, stab, stab_buf,
+bufload, ioff, trim, blk_trim, trim_macro, model) come from run C5, the
+benches as they stand on commit dda25b5 (`signoff sim` on that tree, and
+`bash .ci/run` on a clean clone of it). The corners are tt (3.3 V,
 27 C), ss with worst-case resistors and capacitors (slow: 2.0 V, 0 C) and ff
 with best-case passives (fast: 3.6 V, 70 C), with VDDL at 1.2, 1.08 and
 1.32 V. Min and max are the extremes over those three corners. Mismatch
@@ -85,16 +89,16 @@ figures use fixed-seed samples of the kit's mismatch models.
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run B, bench wake |
-| VREF spread under mismatch | one sigma over mean, 30 samples, tt | | 1.10 | | % | extracted core, run B, bench mc |
-| VREF under mismatch | 30 samples at tt, 10 at slow and fast | 0.9158 | | 1.0095 | V | extracted core, run C3, benches mc (tt) and trim (slow and fast) |
-| VREF temperature coefficient | box method, 0 to 70 C | 148.3 | 160.7 | 176.0 | ppm/C | extracted core, run B, bench tc |
-| VREF line regulation | 2.0 to 3.6 V, 27 C | 0.012 | 0.012 | 0.036 | mV/V | model fitted to the extracted core, make model-params |
-| Supply rejection | worst from DC to 100 kHz | 27.37 | 29.81 | 31.68 | dB | extracted core, run B, bench psrr |
+| VREF spread under mismatch | one sigma over mean, 30 samples, tt, operating points | | 1.24 | | % | extracted core, run C5, bench mc |
+| VREF under mismatch | 30 samples at tt, 10 at slow and fast | 0.9158 | | 1.0096 | V | extracted core, run C5, benches mc (tt) and trim (slow and fast) |
+| VREF temperature coefficient | box method, 0 to 70 C | 147.6 | 160.9 | 177.0 | ppm/C | extracted core, run C5, bench tc |
+| VREF line regulation | 2.0 to 3.6 V, 27 C | 0.016 | 0.016 | 0.049 | mV/V | model fitted to the extracted core, make model-params on the tree of commit dda25b5 |
+| Supply rejection | worst from DC to 100 kHz | 28.07 | 30.36 | 32.17 | dB | extracted core, run C5, bench psrr |
 | Supply rejection at DC | 10 mHz | 80.5 | 87.3 | 87.3 | dB | extracted core, make datasheet-plots |
-| Output noise | 10 Hz to 100 kHz, filter in | 71.1 | 75.4 | 82.2 | uVrms | .noise estimate, extracted core, run B, bench noise |
-| Supply current, on | settled | | 139.9 | | nA | extracted core, run B, bench iq (tt only) |
-| Supply current, on | 3.3 V, 27 C, at each process corner | 130.4 | 139.3 | 156.5 | nA | model fitted to the extracted core, make model-params |
-| Supply current, off | EN low, 70 C | 0.0058 | 0.029 | 0.253 | nA | extracted core, run B, bench ioff |
+| Output noise | 10 Hz to 100 kHz, filter in | 68.5 | 72.5 | 78.8 | uVrms | .noise estimate, extracted core, run C5, bench noise |
+| Supply current, on | settled, buffer off | | 139.9 | | nA | extracted core, run C5, bench iq (tt only) |
+| Supply current, on | 3.3 V, 27 C, at each process corner | 130.9 | 139.5 | 156.6 | nA | model fitted to the extracted core, make model-params on the tree of commit dda25b5 |
+| Supply current, off | EN low after a power-down from the buffer on, 70 C | 0.012 | 0.054 | 0.396 | nA | extracted core, run C5, bench ioff |
 | Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.42 | 0.65 | nA | extracted core, run B, bench ramp_novddl |
 | Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run B, bench bias |
 | Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.423 | 0.533 | 1.453 | ms | extracted core, run B, bench ramp_fast |
@@ -102,8 +106,8 @@ figures use fixed-seed samples of the kit's mismatch models.
 | Recovery from any held state | 31 states of VB, VN, VP, VREF_RAW, VREF | 0.298 | | 1.461 | ms | extracted core, run B, bench anystate |
 | VREF error when READY rises | against its settled value | 0.0041 | 0.0066 | 0.055 | % | extracted core, run B, bench wake |
 | READY edge | after edge 0 | 64 | 64 | 64 | cycles | run B, bench wake |
-| Clamp loop phase margin | worst of bypass on and off | 57.0 | 61.5 | 65.3 | deg | schematic open-loop copy, run B, bench stab |
-| Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 103.7 | 170.1 | 244.2 | us | model fitted to the extracted core, make model-params |
+| Clamp loop phase margin | worst of bypass on and off | 56.2 | 60.7 | 64.6 | deg | schematic open-loop copy, run C5, bench stab |
+| Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 113.2 | 178.1 | 255.4 | us | model fitted to the extracted core, make model-params on the tree of commit dda25b5 |
 | Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run B, bench blk_start (tt only) |
 | Core area | burl_core as drawn | | 37495 | | um2 | layout/burl_core.py, signoff run signoff/burl_core.toml |
 | Sequencer area | standard cells, routed, with EN_BUF and TRIM | | 2413 | | um2 | OpenROAD flow, run C3, bench flow |
@@ -117,24 +121,26 @@ figures use fixed-seed samples of the kit's mismatch models.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VREFB after the code search | ten mismatch samples a corner, error against 1.200 V | | | 0.179 | % | extracted core, run C3, bench trim |
-| Searched code | ten samples a corner | 17 | 28 to 33 (tt) | 45 | | run C3, bench trim |
-| Gain range | code 0 to code 63 | 1.128 | | 1.403 | | run C3, bench trim (samples) |
-| Trim step | between adjacent codes, ten samples a corner | 0.206 | | 0.494 | % | run C3, bench trim |
-| Steps the wrong way | ten samples a corner | | 0 | | | run C3, bench trim |
-| VREF's step on a code change | ten samples a corner | | | 0.0010 | % | run C3, bench trim |
-| VREFB temperature coefficient | box, 0 to 70 C, at the code for 1.200 V | 155.0 | 165.5 | 184.2 | ppm/C | extracted core, run C3, bench tc |
-| Load regulation | 0 to 100 nA sourced | 0.004 | 0.010 | 0.016 | % | run C3, bench bufload |
-| Kick recovery | 1 pF discharged joined, 10 pF load, back within 0.1 % | 42.8 | 57.2 | 75.3 | us | run C3, bench bufload (limit 50 us, missed) |
-| Loop phase margin | 2 and 20 pF, worse of the two | 61.7 | 62.8 | 64.9 | deg | run C3, bench stab_buf |
-| Supply rejection at VREFB | DC to 100 kHz, worst of 2, 10, 20 pF | 27.1 | 27.5 | 28.4 | dB | run C3, bench psrr |
-| Noise at VREFB | 10 Hz to 100 kHz, 10 pF | 150.0 | 157.7 | 170.1 | uVrms | .noise estimate, run C3, bench noise |
-| Macro supply current, buffer on | code 31, settled | 219.1 | 270.2 | 367.1 | nA | run C3, bench bufload |
+| VREFB after the code search | ten mismatch samples a corner, error against 1.200 V | | | 0.174 | % | extracted core, run C5, bench trim |
+| Searched code | ten samples a corner | 17 | 28 to 33 (tt) | 45 | | run C5, bench trim |
+| Gain range | code 0 to code 63, VREFB/VREF of the macro | 1.1321 | | 1.4034 | | run C5, bench trim_macro |
+| Trim step | between adjacent codes, divider alone, largest of ten samples a corner | | | 0.397 | % | schematic, run C5, bench blk_trim |
+| Trim step, macro | between adjacent codes, nominal | 0.3067 | | 0.3788 | % | run C5, bench trim_macro |
+| Steps the wrong way | ten samples a corner, and the macro nominal | | 0 | | | run C5, benches blk_trim and trim_macro |
+| VREF's step on a code change | ten samples a corner | | | 0.0006 | % | run C5, bench trim |
+| VREFB temperature coefficient | box, 0 to 70 C, at the code for 1.200 V | 152.3 | 165.6 | 184.2 | ppm/C | extracted core, run C5, bench tc |
+| Load regulation | 0 to 100 nA sourced, DC | 0.010 | 0.010 | 0.016 | % | run C5, bench bufload |
+| Kick recovery | 1 pF discharged joined, 10 pF load, back within 0.1 % | 41.5 | 55.9 | 74.0 | us | run C5, bench bufload (limit 50 us, missed) |
+| Loop phase margin | 2 and 20 pF, worse of the two | 61.7 | 62.8 | 64.9 | deg | run C5, bench stab_buf |
+| Supply rejection at VREFB | DC to 100 kHz, worst of 2, 10, 20 pF | 27.1 | 27.5 | 28.4 | dB | run C5, bench psrr |
+| Noise at VREFB | 10 Hz to 100 kHz, 10 pF | 150.0 | 157.7 | 170.1 | uVrms | .noise estimate, run C5, bench noise |
+| Macro supply current, buffer on | code 31, settled | 219.2 | 270.2 | 367.1 | nA | run C5, bench bufload |
+| Macro supply current, EN_BUF alone low | 0.1 ms after EN_BUF falls, EN high | | 141.3 | | nA | run C5, bench ioff (tt only) |
 | Macro supply current, buffer on, mismatch | ten samples a corner | 196.4 | | 358.6 | nA | run C3, bench trim |
 | VREFB error when READYB rises | EN_BUF with EN, and EN_BUF raised after READY | 0.025 | 0.031 | 0.309 | % | run C3, bench wake |
 | VREF's step when EN_BUF moves | EN_BUF falls and rises while enabled | 0.015 | 0.015 | 0.020 | % | run C3, bench wake |
 | READYB edge | after the edge that takes EN_BUF | 64 | 64 | 64 | cycles | run C3, bench wake |
-| Model against transistors | VREFB at 2.7 V, 45 C, code 37, held out of the fit | 0.10 | 0.18 | 0.35 | mV | make model-params on the tree of commit 61d23ed, bench model |
+| Model against transistors | VREFB at 2.7 V, 45 C, code 37, held out of the fit | 0.16 | 0.21 | 0.69 | mV | run C5, bench model |
 
 
 

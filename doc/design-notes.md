@@ -684,6 +684,61 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    at tt, 141 nA, against 140 nA for iq), raises it again, and drops
    EN_CORE and EN_BUF together at 0.3 ms, as the sequencer does on EN.
 
+44. **The trim search as the datasheet gives it, the staircase on the
+   block** (review R31). Bench trim took 110 of CI's 409 core-minutes: thirty
+   3.5 ms power-ups, each followed by a 64-code staircase whose six level
+   shifters switch every 30 us. Now:
+   - Bench trim is one run a sample that starts settled at code 31, reads
+     VREF and VREFB there and computes the code as the datasheet's
+     procedure does (VREF = VREFB x 296/370, code = 327 - 370 x VREF /
+     1.200, rounded, held to 1 to 62). After a reset with ns_code at the
+     code less one, a transient starts settled there and steps to the code
+     and the code plus one through the kit's buffers on VDDL. Every figure
+     comes from the deck's own measures, each from a sentinel, and none is
+     printed unless VREFB moved less than 20 uV over the last 0.1 ms of
+     each code, the three levels rise and every read of VREF is valid.
+   - Bench blk_trim sweeps the 64 codes of burl_trim alone at DC (TOP held
+     at 1.200 V), at every corner with ten samples, for vrefb_trim_step
+     and vrefb_trim_monotonic; about 1.7 s a run. The settling after a code
+     change stays a transient on the nominal block (blk_trim_settle), with
+     the tolerances that the 0.01 % band needs (reltol 3e-5, vntol 1e-5,
+     1 us): 31 to 37 s a corner instead of 193 s, and 15.46 us at tt
+     instead of 15.52 us; a 2 us bound read 15.28 us.
+   - Bench trim_macro shows that the macro gives the block's steps: the
+     macro settled at code 0, then a DC sweep through the 64 codes in Gray
+     order, two points a code. A DC sweep alone did not follow a level
+     shifter's flip together with the tap that it moves (gmin stepping,
+     source stepping, then the transient fallback), so the first point of
+     each code holds the six code shifters' outputs at the code's rails
+     through bench-only 10 mS pulls, and the second point releases them;
+     only the released points, where the macro is as drawn, are read. In
+     binary order the hold did not carry slow through 31 to 32, where all
+     six bits flip: gmin stepping landed with SUA at 1.26 V, and the
+     settled check caught it. The macro's steps match the block's within
+     0.0005 %.
+   - What else failed: changing the code pins and taking a new operating
+     point without a reset fell back to the transient operating point
+     (VREFB/VREF about 0.12), so the nodesets must follow the code; with
+     relaxed error control (trtol 1000) or 1 ns code edges a run cost 9 to
+     18 s but collapsed at a level-shifter or buffer edge in one of thirty
+     samples, with Gear and with backward Euler, and a Newton failure on a
+     large step across such an edge was never recovered; `alter` of a PWL
+     after `stop` and `resume` registered no breakpoints, so the steps
+     jumped over code edges; pulse sources with long periods missed
+     breakpoints.
+   Figures (runs fin2 and final_n, `signoff sim`): searched codes 28 to 33
+   at tt, 17 to 21 at slow and 40 to 45 at fast, VREFB's error at most
+   0.174 % (fast sample 10), VREF's step on a code change at most
+   0.0006 %; blk_trim's largest step 0.382 to 0.397 % under mismatch, none
+   the wrong way; trim_macro's steps 0.3067 to 0.3788 % at every corner.
+   Cost: trim 768 core-seconds (25.6 s a run: the operating point about
+   6 s, the reset and the second one about 4 s, each code change through a
+   buffer and a level shifter about 5 s), blk_trim 57, blk_trim_settle 95
+   and trim_macro 49, about 16 core-minutes in all against the plan's 10.
+   The run that reads the neighbours by the DC hold and release and keeps
+   one transient code change for VREF's step would cost about 11; it is
+   not built, and the trim rows stand over their budget (signoff/pending).
+
 45. **The model bench from DC sweeps and one short wake** (review R33).
    The bench made eight power-ups a corner (5.5 to 7 ms each) and remade a
    collapsed run at a 0.5 us step. Now every run is made once at one step,
@@ -726,6 +781,36 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    to the temperature; the fit holds iq within 0.8 nA and VREF within
    0.05 mV at every point. Cost: about 350 core-seconds for the model bench
    and 150 for model_wake over the three corners.
+
+46. **What a run costs now** (review R31). Run C5 is `env time -v bash
+   .ci/run` on a clean clone of commit dda25b5 with an empty HOME, on 8
+   cores; for its first 40 minutes it shared the machine with the ramp runs
+   of `make mc-long`, which makes each run's time longer than CI's alone.
+   A bench's share below is the time from each run's run.log.cmd to the
+   last file of its folder under build/signoff/burl (scripts/bench_cost.py;
+   the command benches from their folders' first and last files), summed
+   over its runs, beside the plan's budget:
+
+   | bench group (run C5) | runs | core-minutes | run of 33e4000 | budget |
+   |---|---|---|---|---|
+   | trim, blk_trim, blk_trim_settle, trim_macro | 69 | 17.7 | 110 | 10 |
+   | model, model_wake | 6 | 12.9 | about 40 | 8 |
+   | mc | 30 | 4.7 | 28 | 6 |
+   | iq, tc, bufload, psrr, noise, stab, stab_buf, loopstep, ioff | 26 | 27.1 | part of 50 | 15 (with the rest) |
+   | anystate | 93 | 210.4 | 67 | 20 |
+   | ramp_mc | 60 | 155.6 | 53 | 20 |
+   | wake, ramp_slow | 6 | 101.0 | 43 (with tc) | 15 |
+   | ramp_fast, ramp_novddl, bias, flow, seq, block benches | 18 | 36.2 | part of 50 | |
+
+   The benches that this change sized fell from about 200 to about 62
+   core-minutes, with trim and the model over their budgets (entries 44
+   and 45) and stab's two operating points and four AC sweeps on the
+   schematic copy the largest of the settled benches (about 4 core-minutes
+   a corner; an AC point costs 0.15 s there against 0.025 s in stab_buf's
+   copy, a difference that was not traced). The start-up benches, which
+   this change left alone, now dominate: under the shared load they read
+   about three times their 33e4000 figures, so most of the whole run's
+   time is theirs until they end a fixed time after a landed release.
 
 47. **The 1 us step bound and reltol 1e-4, measured again** (review R31).
    Both were set against collapses at logic edges and at the release,
@@ -849,3 +934,20 @@ the crossings were not made. The benches went back to a 1 us step, at
 which that sample runs clean through the release. Both draws at the
 committed 1 us step have not been run in full yet; signoff/pending keeps
 that open.
+
+On commit dda25b5's tree (the settled benches of entries 43 to 45), the
+ramp runs of `make mc-long` were made for both draws, in two `signoff sim
+signoff/burl.toml ramp_mc --samples 20` runs (the second with `--seed 2`)
+on a copy of the tree, beside CI's clean-clone run; the ramp benches did
+not change with the settled starts. The project's draw lost one of its 120
+runs: tt at 2.0 V, sample 17, stopped with 'timestep too small' 245.9 us
+into the run at node en_core, the EN_CORE driver's net where entries 28
+and 42 saw the same collapse. The other 119 started in 0.058 to 1.959 ms
+and fired the start-up once. The second draw made all 120 runs: 0.670 to
+1.877 ms, one firing each. The mismatch part of the target (mc, trim and
+blk_trim with 20 samples, both draws, and the trim search at the
+crossings) was started after them and stopped when the clean-clone CI run
+needed the cores: it had made mc's 20 samples (VREF 0.9418 to 0.9839 V)
+and 12 of the first draw's 60 trim runs (error at most 0.162 %), and no
+run failed. The target stays open in signoff/pending with the collapse
+and the runs not made.
