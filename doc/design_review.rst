@@ -263,6 +263,12 @@ covers it. Rows are judged by ``signoff run signoff/burl.toml`` and
      - The README's and the datasheet's figures come from one clean-clone
        run of the landed commit, which the README names.
      - README, section Results.
+   * - R36
+     - The documents said that VDDL absent holds the macro off; if VDDL
+       falls while on, the shifters keep their state.
+     - low
+     - Datasheet and README narrowed to power-up, the fall stated.
+     - None: no bench removes VDDL from an enabled macro.
    * - first command
      - ``make wake-plot`` rewrote the committed doc/wake.png and printed
        make's ignored errors for the open rows.

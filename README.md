@@ -63,7 +63,7 @@ The datasheet is doc/datasheet.md; signoff/pending lists all that is open.
 | burl_stack | spice/burl_stack.spice | four PMOS legs, seven subthreshold NMOS |
 | burl_start | spice/burl_start.spice | start-up from any state: VREF_RAW, clamp balance and mirror-current sense |
 | burl_filt | spice/burl_filt.spice | rhigh and cap_cmim low-pass, two bypass gates, off clamp |
-| burl_ls | spice/burl_ls.spice | cross-coupled level shifter, off from VDD alone |
+| burl_ls | spice/burl_ls.spice | cross-coupled level shifter: comes up off from VDD alone, keeps its state if VDDL falls |
 | burl_buf | spice/burl_buf.spice | VREFB buffer: input low-pass, split-length OTA, output PMOS, indirect compensation |
 | burl_trim | spice/burl_trim.spice, scripts/gen_trim.py | 370-unit rhigh divider, 64 taps selected by a six-level NMOS tree (generated) |
 | burl_seq | rtl/burl_seq.sv | wake sequencer: byp falls at edge 48, ready rises at edge 64; en_buf and trim registered, readyb 64 edges after en_buf_core or a code change |
@@ -129,7 +129,7 @@ every bench beside the plan's budget.
 | clamp_loop_ringing (extracted, buffer on) | at most 23 % | 11.4 | 8.1 | 15.3 |
 | startup_fast | at most 2 ms | 1.07 | 1.81 | 0.71 |
 | startup_mismatch | at most 2 ms | 1.46 | 1.96 | 1.04 |
-| startup_any_state | at most 2 ms | 1.07 | 1.81 | 0.76 |
+| startup_any_state, the bench's 31 held states | at most 2 ms | 1.07 | 1.81 | 0.76 |
 | model (err_mv) | at most 2 mV | 0.0018 | 0.0031 | 0.0126 |
 | ready_edge | 63.9 to 64.1 cycles | 64 | 64 | 64 |
 | logic_bench, logic_reset | 0 | 0, 0 | - | - |
@@ -169,6 +169,17 @@ vref_sigma), worst sample:
 | vrefb_trim_step (divider alone) | at most 0.6 % (0.4) | 0.397 | 0.396 | 0.396 |
 | vrefb_trim_monotonic | 0 | 0 | 0 | 0 |
 | vref_code_step | at most 0.05 % (0.02) | 0.0005 | 0.0006 | 0.0003 |
+| iq_buffer at code 31, from VDD (run D1) | at most 400 nA (280 at tt) | 275.1 | 224.0 | 371.9 |
+
+Run D1 is `signoff sim signoff/burl.toml trim --samples 10` on the tree of
+commit a7784e4. With the buffer on at fast, mismatch can take the current
+of the macro and the drivers of its logic pins over 400 nA: in D1's worst
+sample, the bench's nine kit buffers on VDDL draw 29.4 nA more, 401.3 nA
+with VDD, while the macro's own VDDL pin draws 0.03 nA (run D2, that
+sample's operating point with VDDL's current split by pin). VREF's error
+when READY rises (ready_settle) is run at the nominal corners only; under
+mismatch at slow VREF can still be more than 0.5 % from its settled value
+when READY rises.
 
 The flow's slack is the worst over its slow and fast corners with
 a 5 % derate. Rows of the benches that this change left alone (wake,

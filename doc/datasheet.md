@@ -27,7 +27,7 @@ sequencer (rtl/burl_seq.sv).
 | CLK | input | VDDL | 32.768 kHz sleep clock |
 | RST_N | input | VDDL | asynchronous reset, active low; release it in step with CLK |
 | EN | input | VDDL | enable, synchronous to CLK |
-| READY | output | VDDL | high from edge 64 after EN is sampled high; VREF is then settled |
+| READY | output | VDDL | high from edge 64 after EN is sampled high; VREF is then settled at the nominal corners (see the error when READY rises) |
 | VREF | output | VDD | reference voltage, for a load of up to 2 pF (no DC load) |
 | EN_BUF | input | VDDL | enables VREFB, synchronous to CLK; taken only while EN is high |
 | TRIM[5:0] | input | VDDL | VREFB's gain code, synchronous to CLK; 0 is the lowest gain |
@@ -42,8 +42,9 @@ EN restarts at edge 0. EN_BUF and TRIM are registered on the same clock:
 the buffer runs while both EN and EN_BUF are high, READYB rises 64 edges
 after the edge that took EN_BUF, and a new code clears READYB and counts 64
 edges again. While EN is low the code is held, and EN_BUF low turns the
-buffer off and pulls VREFB to VSS. With VDDL absent the buffer is off and the
-code is 0.
+buffer off and pulls VREFB to VSS. If VDD rises while VDDL is absent, the
+buffer stays off and the code is 0; if VDDL falls while the macro is on, the
+level shifters keep their state (see Using the macro).
 
 ## Trim
 
@@ -70,25 +71,25 @@ apply it with EN_BUF.
 
 ## Electrical characteristics
 
-Unless noted, the figures of VREF come from run B (`make test` on a clean
-clone of commit 5eba40d), in which every macro bench simulates the drawn
-burl_core, extracted with its capacitances, inside the otherwise schematic
-macro, and the figures of VREFB from run C3 (`bash .ci/run` on a clean clone
-of commit 2e8658a, the same way, with burl_buf and burl_trim as schematics).
-Run C3 also shows how the buffered output moved VREF's own rows; the lines
-marked C3 below give its figures. The rows of the benches that start from
-the settled operating point (iq, mc, tc, psrr, noise, stab, stab_buf,
-bufload, ioff, trim, blk_trim, trim_macro, model) come from run C5, the
-benches as they stand on commit dda25b5 (`signoff sim` on that tree, and
-`bash .ci/run` on a clean clone of it). The corners are tt (3.3 V,
-27 C), ss with worst-case resistors and capacitors (slow: 2.0 V, 0 C) and ff
-with best-case passives (fast: 3.6 V, 70 C), with VDDL at 1.2, 1.08 and
-1.32 V. Min and max are the extremes over those three corners. Mismatch
-figures use fixed-seed samples of the kit's mismatch models.
+Each row names the run that made it. Run C3 is `bash .ci/run` on a clean
+clone of commit 2e8658a; run C5 is the benches that start from the settled
+operating point (iq, mc, tc, psrr, noise, stab, stab_buf, bufload, ioff,
+trim, blk_trim, trim_macro, model) as they stand on commit dda25b5 (`signoff
+sim` on that tree, and `bash .ci/run` on a clean clone of it); runs D1
+(bench trim, ten samples a corner), D2 (D1's worst sample at fast, its
+operating point with VDDL's current split by pin) and D3 (benches
+ramp_novddl, bias and blk_start) are `signoff sim` on the tree of commit
+a7784e4. The circuit is the same in all of them. Every macro bench simulates
+the drawn burl_core, extracted with its capacitances, inside the otherwise
+schematic macro, with burl_buf and burl_trim as schematics. The corners are
+tt (3.3 V, 27 C), ss with worst-case resistors and capacitors (slow: 2.0 V,
+0 C) and ff with best-case passives (fast: 3.6 V, 70 C), with VDDL at 1.2,
+1.08 and 1.32 V. Min and max are the extremes over those three corners.
+Mismatch figures use fixed-seed samples of the kit's mismatch models.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| VREF, settled | whole macro with sequencer, 2 pF load | 0.9224 | 0.9625 | 1.0003 | V | extracted core, run B, bench wake |
+| VREF, settled | whole macro with sequencer, 2 pF load | 0.9225 | 0.9625 | 1.0003 | V | extracted core, run C3, bench wake |
 | VREF spread under mismatch | one sigma over mean, 30 samples, tt, operating points | | 1.24 | | % | extracted core, run C5, bench mc |
 | VREF under mismatch | 30 samples at tt, 10 at slow and fast | 0.9158 | | 1.0096 | V | extracted core, run C5, benches mc (tt) and trim (slow and fast) |
 | VREF temperature coefficient | box method, 0 to 70 C | 147.6 | 160.9 | 177.0 | ppm/C | extracted core, run C5, bench tc |
@@ -99,23 +100,26 @@ figures use fixed-seed samples of the kit's mismatch models.
 | Supply current, on | settled, buffer off | | 139.9 | | nA | extracted core, run C5, bench iq (tt only) |
 | Supply current, on | 3.3 V, 27 C, at each process corner | 130.9 | 139.5 | 156.6 | nA | model fitted to the extracted core, make model-params on the tree of commit dda25b5 |
 | Supply current, off | EN low after a power-down from the buffer on, 70 C | 0.012 | 0.054 | 0.396 | nA | extracted core, run C5, bench ioff |
-| Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.42 | 0.65 | nA | extracted core, run B, bench ramp_novddl |
-| Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run B, bench bias |
-| Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.423 | 0.533 | 1.453 | ms | extracted core, run B, bench ramp_fast |
-| Start-up time, mismatch | 10 samples a corner at 2.0 and 3.6 V | 0.373 | | 1.536 | ms | extracted core, run B, bench ramp_mc |
-| Recovery from any held state | 31 states of VB, VN, VP, VREF_RAW, VREF | 0.298 | | 1.461 | ms | extracted core, run B, bench anystate |
-| VREF error when READY rises | against its settled value | 0.0041 | 0.0066 | 0.055 | % | extracted core, run B, bench wake |
-| READY edge | after edge 0 | 64 | 64 | 64 | cycles | run B, bench wake |
+| Supply current, VDDL absent | after a VDD ramp | 0.38 | 0.65 | 0.85 | nA | extracted core, run D3, bench ramp_novddl |
+| Bias current (MN5) | settled | 18.98 | 22.18 | 26.34 | nA | extracted core, run D3, bench bias |
+| Recovery from a held state | slowest of the bench's 31 held states of VB, VN, VP, VREF_RAW and VREF, to 1 % of final | 0.76 | 1.07 | 1.81 | ms | extracted core, run C3, bench anystate |
+| READY edge | after edge 0 | 64 | 64 | 64 | cycles | run C3, bench wake |
 | Clamp loop phase margin | worst of bypass on and off | 56.2 | 60.7 | 64.6 | deg | schematic open-loop copy, run C5, bench stab |
 | Filter time constant | Rf 12.5 MOhm, Cf 11.4 pF plus the 2 pF load | 113.2 | 178.1 | 255.4 | us | model fitted to the extracted core, make model-params on the tree of commit dda25b5 |
-| Start-up released current | start-up's own static draw | | 4.75 | | nA | schematic, run B, bench blk_start (tt only) |
+| Start-up released current | start-up's own static draw | 3.05 | 4.75 | 21.6 | nA | schematic, run D3, bench blk_start |
 | Core area | burl_core as drawn | | 37495 | | um2 | layout/burl_core.py, signoff run signoff/burl_core.toml |
 | Sequencer area | standard cells, routed, with EN_BUF and TRIM | | 2413 | | um2 | OpenROAD flow, run C3, bench flow |
 | Sequencer leakage, with EN_BUF and TRIM | slow corner, 1.08 V, 125 C (an upper bound) | | 128 | | nW | OpenROAD flow, run C3, bench flow |
-| VREF error when READY rises, with the buffered output | against its settled value | 0.016 | 0.019 | 0.187 | % | extracted core, run C3, bench wake |
-| Start-up time, with the buffered output | VDD from 0 in 10 us, to 1 % of final | 0.71 | 1.07 | 1.81 | ms | extracted core, run C3, bench ramp_fast |
-| Start-up time under mismatch, with the buffered output | 10 samples a corner at 2.0 and 3.6 V | | | 1.96 | ms | extracted core, run C3, bench ramp_mc |
+| VREF error when READY rises | against its settled value, nominal corners only (see below) | 0.016 | 0.019 | 0.187 | % | extracted core, run C3, bench wake |
+| Start-up time | VDD from 0 in 10 us, to 1 % of final | 0.71 | 1.07 | 1.81 | ms | extracted core, run C3, bench ramp_fast |
+| Start-up time under mismatch | 10 samples a corner at 2.0 and 3.6 V | | | 1.96 | ms | extracted core, run C3, bench ramp_mc |
 | Supply at which VREF has settled | VDD from 0 in 10 ms, VREF within 1 % from then on | 1.64 | 1.81 | 1.70 (slow) | V | extracted core, run C3, bench ramp_slow (vdd_settled_v) |
+
+VREF's error when READY rises is given at the three nominal corners only:
+the wake bench runs no mismatch samples, and under mismatch at slow VREF can
+still be more than 0.5 % from its settled value when READY rises. The
+recovery figure covers the bench's 31 held states; states outside them, such
+as VB held at VSS with VREF_RAW and VREF at VDD, were not run.
 
 ### VREFB, the buffered output
 
@@ -136,13 +140,21 @@ figures use fixed-seed samples of the kit's mismatch models.
 | Noise at VREFB | 10 Hz to 100 kHz, 10 pF | 150.0 | 157.7 | 170.1 | uVrms | .noise estimate, run C5, bench noise |
 | Macro supply current, buffer on | code 31, settled | 219.2 | 270.2 | 367.1 | nA | run C5, bench bufload |
 | Macro supply current, EN_BUF alone low | 0.1 ms after EN_BUF falls, EN high | | 141.3 | | nA | run C5, bench ioff (tt only) |
-| Macro supply current, buffer on, mismatch | ten samples a corner | 196.4 | | 358.6 | nA | run C3, bench trim |
+| Macro supply current, buffer on, mismatch | code 31, settled, ten samples a corner, from VDD (see below) | 203.8 | | 371.9 | nA | run D1, bench trim |
 | VREFB error when READYB rises | EN_BUF with EN, and EN_BUF raised after READY | 0.025 | 0.031 | 0.309 | % | run C3, bench wake |
 | VREF's step when EN_BUF moves | EN_BUF falls and rises while enabled | 0.015 | 0.015 | 0.020 | % | run C3, bench wake |
 | READYB edge | after the edge that takes EN_BUF | 64 | 64 | 64 | cycles | run C3, bench wake |
 | Model against transistors | VREFB at 2.7 V, 45 C, code 37, held out of the fit | 0.16 | 0.21 | 0.69 | mV | run C5, bench model |
 
 
+
+The macro's supply currents in both tables are those of its VDD pin. In the
+worst mismatch sample at fast (371.9 nA from VDD at code 31, run D1), the
+macro's VDDL pin draws 0.03 nA, and the bench's nine kit buffers that drive
+EN_CORE, EN_BUF, BYP and the code pins draw 29.4 nA from VDDL at ff,
+1.32 V, 70 C (run D2), so VDD and VDDL together reach 401.3 nA. With the
+buffer on at fast, mismatch can thus take the current of the macro and its
+pin drivers over 400 nA.
 
 The supply rejection's worst point sits near the clamp loop's crossover at 3
 to 5 kHz, where the filter has only begun to act. The sequencer's leakage is
@@ -205,13 +217,17 @@ moving by more than 1 %, and while EN is low VREF is held at VSS. VREF has no
 drive for a DC load: it comes through the 12.5 MOhm filter resistor, so any
 load must be a capacitance or a high-impedance input.
 
-VDDL may come up after VDD. With VDDL absent, both level shifters hold the
-core off, and the macro draws under 1 nA from VDD. Once VDDL rises, the
-sequencer can enable the macro as usual.
+VDDL may come up after VDD. If VDD rises while VDDL is absent, every level
+shifter holds its output low, so the core and the buffer stay off and the
+macro draws under 1 nA from VDD; once VDDL rises, the sequencer can enable
+the macro as usual. The shifters keep their state if VDDL falls while the
+macro is on, so the macro stays on, with its buffer and code, until VDD
+falls: take EN low, and let a CLK edge clear EN_CORE, before VDDL goes.
 
 The start-up senses VREF_RAW, the clamp loop's balance and the mirror
-current, so the core recovers from any state while enabled, a collapse
-included, within 1.46 ms at the worst corner.
+current, so the enabled core recovers from each of the anystate bench's 31
+held states, a collapse included, within 1.81 ms at the worst corner (slow,
+run C3); other states were not run.
 
 ## Deviations from the architecture
 
@@ -238,7 +254,7 @@ included, within 1.46 ms at the worst corner.
 | gate_oxide (worst gate voltage over VDD) | at most 1.0 | 1.051 (slow) | nanosecond overshoots on the level shifters' edges; every DC level stays within the rails |
 | enlb_swing (highest ENLB) | at most 1.32 V | 1.337 V (fast) | a nanosecond overshoot of the en shifter's input inverter |
 | vrefb_kick (VREFB back within 0.1 % after a 1 pF kick, 10 pF load) | at most 50 us | 74 us (slow) | three recorded attempts; needs more cascode current or a class-AB output |
-| tc_typ (stretch) | at most 100 ppm/C | 160.7 ppm/C (tt) | printed, gates nothing |
+| tc_typ (stretch) | at most 100 ppm/C | 160.9 ppm/C (tt) | printed, gates nothing |
 
 The list of open rows with their reasons is signoff/pending. The design
 failures met on the way, with their causes and fixes, are in
@@ -251,20 +267,19 @@ doc/design-notes.md.
 model-params` on the tree of commit 61d23ed). Its box-method coefficients
 are 160.1 to 162.0 ppm/C at tt, 147.4 to 149.6 at slow and 175.4 to
 176.7 at fast, and VREF spans 0.9567 to 0.9677 V at tt. The model agrees
-with the transistors within 0.05 mV for VREF and 0.35 mV for VREFB at a
-point and code outside its fit (bench model, run C3).
+with the transistors within 0.013 mV for VREF and 0.69 mV for VREFB at a
+point and code outside its fit (bench model, run C5).
 
-`make mc-long` runs 20 mismatch samples of VREF, of the 10 us ramp and of
-the trim search at every corner, with the project's draw and a second one,
-and the trim search at the crossings. Its last full run, before the
-buffered output, is the one described below; with the buffered output its
-first draw ran clean (commit 2e8658a, with a 2 us step), and the run at the
-benches' present 1 us step has not been made in full yet (design notes,
-"Mismatch with more samples").
-`make crossings` runs the block benches and the main benches at
-eight crossing corners of process, passives, supply and temperature, and
-`make model-params` refits the model at each corner. Their results, failures
-too, are recorded in doc/design-notes.md. With 20 samples a corner, VREF
-spans 0.9009 to 1.0234 V, its one-sigma spread is 1.16 to 1.22 % of the
-mean at every corner, and the start-up takes 0.350 to 1.536 ms after a 10 us
-ramp, firing once in each of the 120 ramps.
+`make mc-long` runs 20 mismatch samples of VREF, of the 10 us ramp, of the
+trim search and of the divider's staircase at every corner, with the
+project's draw and a second one, and the trim search at the crossings. On
+the tree of commit dda25b5, whose circuit is the present one, its 10 us
+ramps ran for both draws: 239 of the 240 started in 0.058 to 1.959 ms and
+fired the start-up once, and one (tt, 2.0 V, sample 17) stopped with
+'timestep too small'. Of the rest, mc's 20 samples at tt gave VREF from
+0.9418 to 0.9839 V, and the other runs have not been made in full
+(signoff/pending; design notes, "Mismatch with more samples").
+`make crossings` runs the block benches and the main benches at eight
+crossing corners of process, passives, supply and temperature, and `make
+model-params` refits the model at each corner. Their results, failures
+too, are recorded in doc/design-notes.md.
