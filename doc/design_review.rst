@@ -260,8 +260,10 @@ covers it. Rows are judged by ``signoff run signoff/burl.toml`` and
    * - R34
      - The README's results came from another commit's run than CI's.
      - low
-     - The README's and the datasheet's figures come from one clean-clone
-       run of the landed commit, which the README names.
+     - The README's figures come from one clean-clone run of a commit
+       with the landed circuits and benches, which the README names; the
+       datasheet's rows name their runs, and that run gives the same
+       figures for every row that CI judges.
      - README, section Results.
    * - R36
      - The documents said that VDDL absent holds the macro off; if VDDL

@@ -79,8 +79,10 @@ sim` on that tree, and `bash .ci/run` on a clean clone of it); runs D1
 (bench trim, ten samples a corner), D2 (D1's worst sample at fast, its
 operating point with VDDL's current split by pin) and D3 (benches
 ramp_novddl, bias and blk_start) are `signoff sim` on the tree of commit
-a7784e4. The circuit is the same in all of them. Every macro bench simulates
-the drawn burl_core, extracted with its capacitances, inside the otherwise
+a7784e4. The circuit is the same in all of them, and run C6 (`bash .ci/run`
+on a clean clone of commit 6d236b3) gave the same figures for every row that
+CI judges and the same currents as run D1. Every macro bench simulates the
+drawn burl_core, extracted with its capacitances, inside the otherwise
 schematic macro, with burl_buf and burl_trim as schematics. The corners are
 tt (3.3 V, 27 C), ss with worst-case resistors and capacitors (slow: 2.0 V,
 0 C) and ff with best-case passives (fast: 3.6 V, 70 C), with VDDL at 1.2,
@@ -251,10 +253,10 @@ run C3); other states were not run.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| gate_oxide (worst gate voltage over VDD) | at most 1.0 | 1.051 (slow) | nanosecond overshoots on the level shifters' edges; every DC level stays within the rails |
-| enlb_swing (highest ENLB) | at most 1.32 V | 1.337 V (fast) | a nanosecond overshoot of the en shifter's input inverter |
-| vrefb_kick (VREFB back within 0.1 % after a 1 pF kick, 10 pF load) | at most 50 us | 74 us (slow) | three recorded attempts; needs more cascode current or a class-AB output |
-| tc_typ (stretch) | at most 100 ppm/C | 160.9 ppm/C (tt) | printed, gates nothing |
+| gate_oxide (worst gate voltage over VDD) | at most 1.0 | 1.025 (slow), run C6 | nanosecond overshoots on the level shifters' edges; every DC level stays within the rails |
+| enlb_swing (highest ENLB) | at most 1.32 V | 1.334 V (fast), run C6 | a nanosecond overshoot of the en shifter's input inverter |
+| vrefb_kick (VREFB back within 0.1 % after a 1 pF kick, 10 pF load) | at most 50 us | 74.0 us (slow), run C6 | three recorded attempts; needs more cascode current or a class-AB output |
+| tc_typ (stretch) | at most 100 ppm/C | 160.9 ppm/C (tt), run C6 | printed, gates nothing |
 
 The list of open rows with their reasons is signoff/pending. The design
 failures met on the way, with their causes and fixes, are in

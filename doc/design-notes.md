@@ -737,7 +737,8 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    and trim_macro 49, about 16 core-minutes in all against the plan's 10.
    The run that reads the neighbours by the DC hold and release and keeps
    one transient code change for VREF's step would cost about 11; it is
-   not built, and the trim rows stand over their budget (signoff/pending).
+   not built. Run C6 (entry 46), alone on the machine, read 9.5
+   core-minutes for the same rows, trim 15.4 s a run, within the budget.
 
 45. **The model bench from DC sweeps and one short wake** (review R33).
    The bench made eight power-ups a corner (5.5 to 7 ms each) and remade a
@@ -811,6 +812,16 @@ The pair comes up with Y low from VDD alone, with only leakage flowing.
    this change left alone, now dominate: under the shared load they read
    about three times their 33e4000 figures, so most of the whole run's
    time is theirs until they end a fixed time after a landed release.
+
+   Run C6, `env time -v bash .ci/run` on a clean clone of commit 6d236b3
+   with an empty HOME and nothing else on the 8-core machine, took 310
+   core-minutes and 45 minutes. By the same measure: trim, blk_trim,
+   blk_trim_settle and trim_macro 9.5 (budget 10), mc 2.1 (6), the settled
+   benches 12.3 (stab 5.2, ioff 2.9), anystate 119.0 (20), ramp_mc 87.1
+   (20), wake and ramp_slow 44.2 (15), ramp_fast and ramp_novddl 11.9, and
+   the start-up fault's three runs 3.8. The model benches run several
+   ngspice processes at once within a corner, so this measure does not give
+   their core-minutes, and they were not measured otherwise.
 
 47. **The 1 us step bound and reltol 1e-4, measured again** (review R31).
    Both were set against collapses at logic edges and at the release,
