@@ -165,11 +165,8 @@ vref_sigma), worst sample:
 | iq_buffer at code 31, from VDD (bench trim, printed) | at most 400 nA (280 at tt) | 275.1 | 224.0 | 371.9 |
 
 With the buffer on at fast, mismatch can take the current of the macro and
-the drivers of its logic pins over 400 nA: in the worst sample, the bench's
-nine kit buffers on VDDL draw 29.4 nA more, 401.3 nA with VDD, while the
-macro's own VDDL pin draws 0.03 nA (run D2 of the datasheet, that sample's
-operating point with VDDL's current split by pin). VREF's error
-when READY rises (ready_settle) is run at the nominal corners only; under
+the drivers of its logic pins on VDDL over 400 nA (datasheet, under the
+VREFB table). ready_settle is run at the nominal corners only; under
 mismatch at slow VREF can still be more than 0.5 % from its settled value
 when READY rises.
 
